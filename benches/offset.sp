@@ -1,0 +1,23 @@
+SAR ADC offset at zero input
+
+.include converter_rig.spice
+
+* draw device mismatch
+.param mc_mm_switch=1
+
+* zero input
+vinput_p input_p 0 {vcm}
+vinput_n input_n 0 {vcm}
+rinput_p input_p vin_p 100
+rinput_n input_n vin_n 100
+
+* run a warm-up and one conversion
+.save v(vin_p) v(vin_n) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5)
++ v(data4) v(data3) v(data2) v(data1) v(data0)
+.tran 1n 1130n
+.control
+run
+wrdata codes.txt v(vin_p) v(vin_n) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+.endc
+
+.end
