@@ -8,13 +8,24 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all netlists logic test dc signoff clean
+.PHONY: all netlists logic stress test dc signoff clean python-packages
 
-all: netlists logic
+all: netlists logic stress
 
 netlists: $(NETLISTS)
 
-logic: build/logic/sar_logic.so
+logic: build/logic/sar_logic.so build/logic/sar_logic_gates.spice
+
+# synthesise gates for the power bench
+build/logic/sar_logic_gates.v: rtl/sar_logic.sv rtl/synth_logic.ys
+	@mkdir -p $(@D)
+	cp $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/logic/typical.lib
+	TMPDIR=/tmp yosys -q -s rtl/synth_logic.ys -l build/logic/synth.log
+
+LOGIC_PORTS = $(shell sed -n '/^\.subckt sar_logic /,/^+ vdd vss/p' spice/sar_logic_cosim.spice | sed 's/^\.subckt sar_logic//; s/^+//')
+
+build/logic/sar_logic_gates.spice: build/logic/sar_logic_gates.v rtl/gates_to_spice.py spice/sar_logic_cosim.spice
+	$(PYTHON) rtl/gates_to_spice.py $< $@ --name sar_logic --ports "$(LOGIC_PORTS)"
 
 # build the d_cosim library
 build/logic/sar_logic.so: $(RTL) rtl/build_cosim.sh
@@ -26,10 +37,21 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$@.log 2>&1
 	@grep -qi '^\.subckt $*' $@ || { cat $@.log; echo "no subcircuit in $@"; exit 1; }
 
-test:
+# install measurement packages
+python-packages:
+	$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest
+
+stress: build/benches/stress_measures.spice
+
+# list gate-oxide stress measures
+build/benches/stress_measures.spice: benches/make_stress_measures.py spice/sar_adc.spice $(NETLISTS)
+	@mkdir -p $(@D)
+	$(PYTHON) $< $@ spice/sar_adc.spice $(NETLISTS)
+
+test: python-packages
 	$(PYTHON) -m pytest -q tests
 
-dc: all
+dc: all python-packages
 	signoff sim signoff/sar_adc.toml convert_dc --corner tt
 
 signoff: all

@@ -1,12 +1,15 @@
 SAR ADC DC transfer
 
 .include converter_rig.spice
+.include ../spice/sar_logic_cosim.spice
 
 * inputs
 * Each input is applied 250 ns before its conversion starts, so it has settled
 * when tracking begins. Conversion 1 is a warm-up, conversion 2 the zero input,
 * and two inputs sit 3 LSB inside the capacitor 8 thresholds at half scale.
-.param in1=-1.08 in2=-0.592969 in3=-0.36 in4=-0.12 in5=0.12 in6=0.36 in7=0.592969 in8=1.08
+* The -0.9 FS input comes right before the +0.9 FS one, the worst start of
+* tracking for the input switches' gate oxide.
+.param in1=-0.592969 in2=-0.36 in3=-0.12 in4=0.12 in5=0.36 in6=0.592969 in7=-1.08 in8=1.08
 vinput_p input_p 0 pwl(0 {vcm}
 + 875n {vcm} 876n {vcm+in1/2} 1375n {vcm+in1/2} 1376n {vcm+in2/2} 1875n {vcm+in2/2} 1876n {vcm+in3/2}
 + 2375n {vcm+in3/2} 2376n {vcm+in4/2} 2875n {vcm+in4/2} 2876n {vcm+in5/2} 3375n {vcm+in5/2} 3376n {vcm+in6/2}
@@ -17,6 +20,9 @@ vinput_n input_n 0 pwl(0 {vcm}
 + 3875n {vcm-in6/2} 3876n {vcm-in7/2} 4375n {vcm-in7/2} 4376n {vcm-in8/2})
 rinput_p input_p vin_p 100
 rinput_n input_n vin_n 100
+
+* measure gate-oxide stress
+.include ../build/benches/stress_measures.spice
 
 * run ten conversions
 .save v(vin_p) v(vin_n) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5)

@@ -1,10 +1,10 @@
 * Converter testbench rig
 
 .include ../spice/sar_adc.spice
-.include ../spice/sar_logic_cosim.spice
 
 * supplies through their source impedances
-vsupply vdd_source 0 {vdd}
+* The supply ramps up, so every bench starts the converter from power-up.
+vsupply vdd_source 0 pwl(0 0 20n {vdd})
 rsupply vdd_source vdd 0.5
 vreference vref_source 0 {vref}
 rreference vref_source vref 10
@@ -32,4 +32,4 @@ xlogic clk rst_n enable ready decision
 + ref_n8 ref_n7 ref_n6 ref_n5 ref_n4 ref_n3 ref_n2 ref_n1 ref_n0
 + gnd_n8 gnd_n7 gnd_n6 gnd_n5 gnd_n4 gnd_n3 gnd_n2 gnd_n1 gnd_n0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
-+ vdd 0 sar_logic_cosim
++ vdd 0 sar_logic

@@ -1,6 +1,7 @@
 SAR ADC offset at zero input
 
 .include converter_rig.spice
+.include ../spice/sar_logic_cosim.spice
 
 * draw device mismatch
 .param mc_mm_switch=1

@@ -1,6 +1,6 @@
 * SAR control through d_cosim
 
-.subckt sar_logic_cosim clk rst_n enable ready decision
+.subckt sar_logic clk rst_n enable ready decision
 + sample boost hold cmp_clk ref_p8 ref_p7 ref_p6 ref_p5 ref_p4 ref_p3 ref_p2 ref_p1
 + ref_p0 gnd_p8 gnd_p7 gnd_p6 gnd_p5 gnd_p4 gnd_p3 gnd_p2 gnd_p1 gnd_p0 ref_n8 ref_n7
 + ref_n6 ref_n5 ref_n4 ref_n3 ref_n2 ref_n1 ref_n0 gnd_n8 gnd_n7 gnd_n6 gnd_n5 gnd_n4
@@ -38,4 +38,4 @@ aoutputs [sample_d boost_d hold_d cmp_clk_d ref_p8_d ref_p7_d ref_p6_d ref_p5_d 
 + logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f
 
-.ends sar_logic_cosim
+.ends sar_logic

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Binary CDAC schematic writer."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -17,7 +18,7 @@ WHY_REF = "tau under 4 ns on capacitor 8 at ss_cold, 0.25 V overdrive"
 WHY_GND = "full vdd of gate drive, a quarter of the pfet width"
 WHY_VCM = "nfet alone conducts at ss_cold, sized there"
 
-FET = ("L={l} W={w} nf=1 mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
+FET = ("L={l} W={w} nf={nf} mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
        "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" "
        "sa=0 sb=0 sd=0 model={model} spiceprefix=X")
 CELL = "VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__"
@@ -55,7 +56,8 @@ class Sheet:
 
 
 def fet(model, width, length=0.15):
-    return FET.format(l=length, w=width, model=model)
+    """Fingers of 2 um at most, because some wider bins misbehave at ff and 125 C."""
+    return FET.format(l=length, w=width, nf=max(1, math.ceil(width / 2)), model=model)
 
 
 def write(units_of):
@@ -113,11 +115,11 @@ def write(units_of):
     sheet.place("sky130_fd_pr/pfet_01v8.sym", 400, 900, "name=MDP " + fet("pfet_01v8", 0.42),
                 {"S": "vcm", "G": "hold_b", "D": "botd", "B": "vdd"})
     sheet.place("sky130_stdcells/inv_1.sym", 600, 900, f"name=XTOPB {CELL}", {"A": "sample_top", "Y": "sample_top_b"})
-    sheet.place("sky130_fd_pr/nfet_01v8.sym", 800, 900, "name=MTN " + fet("nfet_01v8", 2),
+    sheet.place("sky130_fd_pr/nfet_01v8.sym", 800, 900, "name=MTN " + fet("nfet_01v8", 16),
                 {"D": "top", "G": "sample_top", "S": "vcm", "B": "vss"})
-    sheet.place("sky130_fd_pr/pfet_01v8.sym", 1000, 900, "name=MTP " + fet("pfet_01v8", 2),
+    sheet.place("sky130_fd_pr/pfet_01v8.sym", 1000, 900, "name=MTP " + fet("pfet_01v8", 16),
                 {"S": "vcm", "G": "sample_top_b", "D": "top", "B": "vdd"})
-    sheet.text(800, 820, "Top switch: small, its charge injection is common mode")
+    sheet.text(800, 820, "Top switch: wide for 2 ns at ss_cold, where the pfet is off; its charge injection is common mode")
     sheet.place("sky130_fd_pr/cap_mim_m3_1.sym", 1300, 900, "name=CREF[3:0] model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X",
                 {"c0": "vref", "c1": "vss"})
     sheet.text(1300, 820, "VREF decoupling, 10 pF holds the capacitor 8 step")

@@ -70,27 +70,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -1000 0 0 {name=XCd model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1800 -1030 0 0 {name=l54 lab=top}
 C {devices/lab_pin.sym} 1800 -970 0 0 {name=l55 lab=botd}
 T {2 um units, matching sets the size} 0 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MR8 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MR8 L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -730 0 0 {name=l56 lab=vref}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l57 lab=ref_gate8}
 C {devices/lab_pin.sym} 20 -670 0 0 {name=l58 lab=bot8}
 C {devices/lab_pin.sym} 20 -700 0 0 {name=l59 lab=vref}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -550 0 0 {name=MG8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -550 0 0 {name=MG8 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -580 0 0 {name=l60 lab=bot8}
 C {devices/lab_pin.sym} -20 -550 0 0 {name=l61 lab=gnd_gate8}
 C {devices/lab_pin.sym} 20 -520 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 20 -550 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MVN8 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MVN8 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l64 lab=bot8}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l65 lab=vcm_on8}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l66 lab=vcm}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MVP8 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MVP8 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -280 0 0 {name=l68 lab=vcm}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l69 lab=vcm_off8}
 C {devices/lab_pin.sym} 20 -220 0 0 {name=l70 lab=bot8}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l71 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MR7 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MR7 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -730 0 0 {name=l72 lab=vref}
 C {devices/lab_pin.sym} 280 -700 0 0 {name=l73 lab=ref_gate7}
 C {devices/lab_pin.sym} 320 -670 0 0 {name=l74 lab=bot7}
@@ -100,17 +100,17 @@ C {devices/lab_pin.sym} 320 -580 0 0 {name=l76 lab=bot7}
 C {devices/lab_pin.sym} 280 -550 0 0 {name=l77 lab=gnd_gate7}
 C {devices/lab_pin.sym} 320 -520 0 0 {name=l78 lab=vss}
 C {devices/lab_pin.sym} 320 -550 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MVN7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MVN7 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l80 lab=bot7}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l81 lab=vcm_on7}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l82 lab=vcm}
 C {devices/lab_pin.sym} 320 -400 0 0 {name=l83 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -250 0 0 {name=MVP7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -250 0 0 {name=MVP7 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -280 0 0 {name=l84 lab=vcm}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l85 lab=vcm_off7}
 C {devices/lab_pin.sym} 320 -220 0 0 {name=l86 lab=bot7}
 C {devices/lab_pin.sym} 320 -250 0 0 {name=l87 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MR6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MR6 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -730 0 0 {name=l88 lab=vref}
 C {devices/lab_pin.sym} 580 -700 0 0 {name=l89 lab=ref_gate6}
 C {devices/lab_pin.sym} 620 -670 0 0 {name=l90 lab=bot6}
@@ -484,17 +484,17 @@ C {devices/lab_pin.sym} 420 900 0 0 {name=l371 lab=vdd}
 C {sky130_stdcells/inv_1.sym} 600 900 0 0 {name=XTOPB VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 560 900 0 0 {name=l372 lab=sample_top}
 C {devices/lab_pin.sym} 640 900 0 0 {name=l373 lab=sample_top_b}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MTN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MTN L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 0 {name=l374 lab=top}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l375 lab=sample_top}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l376 lab=vcm}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l377 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=MTP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=MTP L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 870 0 0 {name=l378 lab=vcm}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l379 lab=sample_top_b}
 C {devices/lab_pin.sym} 1020 930 0 0 {name=l380 lab=top}
 C {devices/lab_pin.sym} 1020 900 0 0 {name=l381 lab=vdd}
-T {Top switch: small, its charge injection is common mode} 800 820 0 0 0.2 0.2 {}
+T {Top switch: wide for 2 ns at ss_cold, where the pfet is off; its charge injection is common mode} 800 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=CREF[3:0] model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 870 0 0 {name=l382 lab=vref}
 C {devices/lab_pin.sym} 1300 930 0 0 {name=l383 lab=vss}
