@@ -11,13 +11,13 @@ SAR ADC DC transfer
 * tracking for the input switches' gate oxide.
 .param in1=-0.592969 in2=-0.36 in3=-0.12 in4=0.12 in5=0.36 in6=0.592969 in7=-1.08 in8=1.08
 vinput_p input_p 0 pwl(0 {vcm}
-+ 875n {vcm} 876n {vcm+in1/2} 1375n {vcm+in1/2} 1376n {vcm+in2/2} 1875n {vcm+in2/2} 1876n {vcm+in3/2}
-+ 2375n {vcm+in3/2} 2376n {vcm+in4/2} 2875n {vcm+in4/2} 2876n {vcm+in5/2} 3375n {vcm+in5/2} 3376n {vcm+in6/2}
-+ 3875n {vcm+in6/2} 3876n {vcm+in7/2} 4375n {vcm+in7/2} 4376n {vcm+in8/2})
++ 1375n {vcm} 1376n {vcm+in1/2} 1875n {vcm+in1/2} 1876n {vcm+in2/2} 2375n {vcm+in2/2} 2376n {vcm+in3/2}
++ 2875n {vcm+in3/2} 2876n {vcm+in4/2} 3375n {vcm+in4/2} 3376n {vcm+in5/2} 3875n {vcm+in5/2} 3876n {vcm+in6/2}
++ 4375n {vcm+in6/2} 4376n {vcm+in7/2} 4875n {vcm+in7/2} 4876n {vcm+in8/2})
 vinput_n input_n 0 pwl(0 {vcm}
-+ 875n {vcm} 876n {vcm-in1/2} 1375n {vcm-in1/2} 1376n {vcm-in2/2} 1875n {vcm-in2/2} 1876n {vcm-in3/2}
-+ 2375n {vcm-in3/2} 2376n {vcm-in4/2} 2875n {vcm-in4/2} 2876n {vcm-in5/2} 3375n {vcm-in5/2} 3376n {vcm-in6/2}
-+ 3875n {vcm-in6/2} 3876n {vcm-in7/2} 4375n {vcm-in7/2} 4376n {vcm-in8/2})
++ 1375n {vcm} 1376n {vcm-in1/2} 1875n {vcm-in1/2} 1876n {vcm-in2/2} 2375n {vcm-in2/2} 2376n {vcm-in3/2}
++ 2875n {vcm-in3/2} 2876n {vcm-in4/2} 3375n {vcm-in4/2} 3376n {vcm-in5/2} 3875n {vcm-in5/2} 3876n {vcm-in6/2}
++ 4375n {vcm-in6/2} 4376n {vcm-in7/2} 4875n {vcm-in7/2} 4876n {vcm-in8/2})
 rinput_p input_p vin_p 100
 rinput_n input_n vin_n 100
 
@@ -27,7 +27,7 @@ rinput_n input_n vin_n 100
 * run ten conversions
 .save v(vin_p) v(vin_n) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5)
 + v(data4) v(data3) v(data2) v(data1) v(data0)
-.tran 1n 5130n
+.tran 1n 5630n
 .control
 run
 wrdata codes.txt v(vin_p) v(vin_n) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

@@ -14,7 +14,9 @@ rcommon vcm_source vcm_in 50
 * clock and control
 vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n 31.25n)
 rclock clock_source clk_in 50
-vreset rst_n 0 pwl(0 0 40n 0 40.5n {vdd})
+* Reset is released 540 ns after the supply starts, past the power-up time
+* of the VCM buffer, so no conversion runs on a VCM still rising.
+vreset rst_n 0 pwl(0 0 540n 0 540.5n {vdd})
 venable enable 0 {vdd}
 
 * converter

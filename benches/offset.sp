@@ -15,7 +15,7 @@ rinput_n input_n vin_n 100
 * run a warm-up and one conversion
 .save v(vin_p) v(vin_n) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5)
 + v(data4) v(data3) v(data2) v(data1) v(data0)
-.tran 1n 1130n
+.tran 1n 1630n
 .control
 run
 wrdata codes.txt v(vin_p) v(vin_n) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

@@ -5,8 +5,8 @@ SAR ADC power with gate-level logic
 
 * inputs
 * Conversion 2 converts +0.36 V and conversion 3 converts -0.36 V.
-vinput_p input_p 0 pwl(0 {vcm} 375n {vcm} 376n {vcm+0.18} 875n {vcm+0.18} 876n {vcm-0.18})
-vinput_n input_n 0 pwl(0 {vcm} 375n {vcm} 376n {vcm-0.18} 875n {vcm-0.18} 876n {vcm+0.18})
+vinput_p input_p 0 pwl(0 {vcm} 875n {vcm} 876n {vcm+0.18} 1375n {vcm+0.18} 1376n {vcm-0.18})
+vinput_n input_n 0 pwl(0 {vcm} 875n {vcm} 876n {vcm-0.18} 1375n {vcm-0.18} 1376n {vcm+0.18})
 rinput_p input_p vin_p 100
 rinput_n input_n vin_n 100
 
@@ -14,12 +14,12 @@ rinput_n input_n vin_n 100
 .save v(vin_p) v(vin_n) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5)
 + v(data4) v(data3) v(data2) v(data1) v(data0) i(vsupply) i(vreference) i(vcommon)
 + v(vdd_source) v(vref_source) v(vcm_source)
-.tran 1n 1650n
+.tran 1n 2150n
 
 * average supply power over conversions 2 and 3
-.meas tran supply_w avg par('-v(vdd_source)*i(vsupply)') from=625n to=1625n
-.meas tran reference_w avg par('-v(vref_source)*i(vreference)') from=625n to=1625n
-.meas tran common_w avg par('-v(vcm_source)*i(vcommon)') from=625n to=1625n
+.meas tran supply_w avg par('-v(vdd_source)*i(vsupply)') from=1125n to=2125n
+.meas tran reference_w avg par('-v(vref_source)*i(vreference)') from=1125n to=2125n
+.meas tran common_w avg par('-v(vcm_source)*i(vcommon)') from=1125n to=2125n
 .meas tran power_mw param='(supply_w+reference_w+common_w)*1e3'
 
 .control

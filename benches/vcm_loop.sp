@@ -78,6 +78,9 @@ Vinject xbuffer.x follower_drain DC 0 AC 1
 Iinject 0 xbuffer.x DC 0 AC 0
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * check the copy and move M1 out
 let same_width = @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8_lvt[w] - @m.xm1.msky130_fd_pr__nfet_01v8_lvt[w]
 let same_length = @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8_lvt[l] - @m.xm1.msky130_fd_pr__nfet_01v8_lvt[l]
@@ -86,9 +89,6 @@ let copy_error = abs(same_width) + abs(same_length) + abs(same_fingers)
 alter @m.xbuffer.xm1.msky130_fd_pr__nfet_01v8_lvt[m] = 1e-12
 
 let margin = vector(2)
-let margin_deg = vector(2)
-let crossing_mhz = vector(2)
-let crossings = vector(2)
 let mode = 0
 while mode < 2
 
@@ -116,60 +116,30 @@ while mode < 2
   alter vinject acmag = 0
   alter iinject acmag = 1
   ac dec 40 1k 10g
-  let current_ratio = -i(vinject)/(1 - i(vinject))
 
-  * combine both into the loop gain
+  * write both for the loop-gain measurement
   let voltage_ratio = {$voltage_plot}.voltage_ratio
-  let loop = -(voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio - 2)
-  let gain_db = db(loop)
-  let phase_deg = cph(loop)*180/pi
-  meas ac crossing when gain_db = 0
-  meas ac phase find phase_deg when gain_db = 0
-  let margin_deg[mode] = 180 + phase
-  let crossing_mhz[mode] = crossing/1e6
-
-  * count the unity-gain crossings
-  let points = length(gain_db)
-  let index = 1
-  let count = 0
-  while index < points
-    let product = gain_db[index]*gain_db[index - 1]
-    if product < 0
-      let count = count + 1
+  let injected = i(vinject)
+  if copy_error > 1e-9
+    echo "Error: the follower copy in this bench differs from M1 in the schematic"
+  else
+    if mode = 0
+      wrdata loop_track.txt voltage_ratio injected
+    else
+      wrdata loop_conversion.txt voltage_ratio injected
     end
-    let index = index + 1
   end
-  let crossings[mode] = count
-  let this_margin = margin_deg[mode]
-  let this_crossing = crossing_mhz[mode]
-  echo "mode $&mode done: $&this_margin deg at $&this_crossing MHz, $&count unity crossing(s)"
+  echo "mode $&mode done"
 
   let mode = mode + 1
 end
 
-* report the worse mode
-let worst_margin = margin_deg[0]
-let worst_crossing = crossing_mhz[0]
-let worst_count = crossings[0]
-if margin_deg[1] < margin_deg[0]
-  let worst_margin = margin_deg[1]
-  let worst_crossing = crossing_mhz[1]
-  let worst_count = crossings[1]
-end
-let track_margin = margin_deg[0]
-let conversion_margin = margin_deg[1]
+* report M1's margin, the worse mode
 let m1_margin = margin[0]
 if margin[1] < margin[0]
   let m1_margin = margin[1]
 end
-if copy_error > 1e-9
-  echo "Error: the follower copy in this bench differs from M1 in the schematic"
-else
-  echo "phase_margin_deg = $&worst_margin"
-  echo "unity_gain_mhz = $&worst_crossing"
-  echo "unity_crossings = $&worst_count"
-  echo "phase_margin_track_deg = $&track_margin"
-  echo "phase_margin_conversion_deg = $&conversion_margin"
+if copy_error < 1e-9
   echo "m1_margin_v = $&m1_margin"
 end
 .endc

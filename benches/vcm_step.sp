@@ -144,14 +144,18 @@ echo "error_p_mv = $&error_p_mv"
 echo "error_n_mv = $&error_n_mv"
 echo "error_mv = $&error_mv"
 
-* start from a vdd ramp with every node at zero
-alter @vsupply[pwl] = [ 0 0 1u $supply ]
-tran 5n 3u uic
+* start from the converter rig's 20 ns vdd ramp with every node at zero
+alter @vsupply[pwl] = [ 0 0 20n $supply ]
+tran 1n 3u uic
+let band = abs(v(vcm) - $vcm_op) - 1.17m
+meas tran startup_time when band=0 cross=last
 meas tran startup_vcm find v(vcm) at=3u
 meas tran startup_x find v(xbuffer.x) at=3u
+let startup_ns = 1e9*startup_time
 let startup_error_mv = 1000*abs(startup_vcm - $vcm_op)
 let startup_x_error_mv = 1000*abs(startup_x - $x_op)
 echo "start-up transient done"
+echo "startup_ns = $&startup_ns"
 echo "startup_error_mv = $&startup_error_mv"
 echo "startup_x_error_mv = $&startup_x_error_mv"
 .endc

@@ -68,10 +68,10 @@ C {devices/lab_pin.sym} 880 -100 0 0 {name=l41 lab=follower_gate}
 C {devices/lab_pin.sym} 920 -70 0 0 {name=l42 lab=vcm}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l43 lab=vss}
 T {Six replica fingers, VDSAT under 0.11 V} 940 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CGATE model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CGATE model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l44 lab=follower_gate}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l45 lab=vss}
-T {Holds the M1 gate during steps} 640 240 0 0 0.2 0.2 {}
+T {0.4 pF holds the M1 gate, charges in 100 ns} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -100 0 0 {name=RSHIFT W=0.35 L=155 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -130 0 0 {name=l46 lab=x}
 C {devices/lab_pin.sym} 1500 -70 0 0 {name=l47 lab=shunt_gate}
@@ -125,3 +125,9 @@ C {devices/capa.sym} 1400 900 0 0 {name=CW7 m=1 value=5f}
 C {devices/lab_pin.sym} 1400 870 0 0 {name=l76 lab=vcm_in}
 C {devices/lab_pin.sym} 1400 930 0 0 {name=l77 lab=vss}
 T {Wire estimates until layout} 0 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -100 0 0 {name=MSTART L=0.5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -130 0 0 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 2080 -100 0 0 {name=l91 lab=follower_gate}
+C {devices/lab_pin.sym} 2120 -70 0 0 {name=l92 lab=vcm}
+C {devices/lab_pin.sym} 2120 -100 0 0 {name=l93 lab=vss}
+T {Start-up source, off once vcm is up} 2140 -60 0 0 0.2 0.2 {}

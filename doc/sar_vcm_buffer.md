@@ -13,7 +13,7 @@ The cell drives vcm for both CDACs from the 0.6 V on vcm_in. The follower M1 (nf
 
 ## Operation
 
-RBIAS (res_high_po) feeds the diode MBIAS from vdd, which gives about 5 uA at tt. The reference has no second stable state, so the cell has no start-up circuit. MFEED copies the reference into the pfet diode MPBIAS, and every pfet source is a multiple of its 2 um by 1 um finger.
+RBIAS (res_high_po) feeds the diode MBIAS from vdd, which gives about 5 uA at tt. The reference has no second stable state, so the bias needs no start-up circuit. The output does need help at power-up: until the follower gate has charged, node X sits high and M2 holds vcm at ground, and afterwards only the standing current would charge the decoupling. The start-up source MSTART, an nfet_01v8 from vdd to vcm with its gate on the follower gate, pushes vcm up while it is far below its level, and sits in weak inversion once vcm is there. MFEED copies the reference into the pfet diode MPBIAS, and every pfet source is a multiple of its 2 um by 1 um finger.
 
 MR carries one pfet unit and M1 carries six, with six fingers of the MR size, so both run at the same current density. MPX supplies six and a half units because MSINK draws half a unit out of node X through RSHIFT. Without that extra half unit M1 would run below the replica density and vcm would sit above vcm_in.
 
@@ -37,14 +37,16 @@ M2 can sink far more than its standing current, so a VREF step (charge pushed in
 | M1 | 24 / 0.5, lvt, 6 fingers | Six replica fingers, VDSAT under 0.11 V |
 | M2 | 8 / 0.15, 2 fingers | Carries 70 uA to 140 uA, short for speed |
 | RSHIFT | res_high_po 0.35 x 155 | 0.29 V to 0.47 V of shift |
-| CSHIFT, CGATE | cap_mim_m3_1 20 x 20 | 0.8 pF each |
+| CSHIFT | cap_mim_m3_1 20 x 20 | 0.8 pF |
+| CGATE | cap_mim_m3_1 14 x 14 | 0.4 pF, the follower gate charges in about 100 ns |
+| MSTART | 10 / 0.5, 2 fingers | Start-up source, 0.3 uA to 1.8 uA once settled |
 | RCOMP | res_high_po 0.69 x 83 | 39 kohm, sets a crossing of 25 MHz to 38 MHz |
 | CCOMP | 2 x cap_mim_m3_1 30 x 30 | 3.6 pF, zero near 1 MHz |
 | CDEC | 50 x cap_mim_m3_1 30 x 30 | 91 pF, keeps the capacitor 8 dip under 10 mV |
 
 The wire loads CW0 to CW7 are estimates until the cell is drawn. CDEC is about 50000 um2 of MIM and dominates the area.
 
-The operating point below comes from a .op of the cell alone with vcm_in at 0.6 V through 50 ohm.
+The operating point below comes from a .op of the cell alone with vcm_in at 0.6 V through 50 ohm, run before MSTART was added and CGATE was halved. MSTART adds 0.3 uA at ss_cold, 0.8 uA at tt and 1.8 uA at ff_hot (operating point of the vcm_step start-up deck).
 
 | Corner | Standing current | M1 current | Node X | Shift | vcm - vcm_in | Power |
 |---|---|---|---|---|---|---|
@@ -61,9 +63,9 @@ signoff sim signoff/sar_adc.toml vcm_loop --corner tt --out build/signoff/sar_vc
 signoff sim signoff/sar_adc.toml vcm_step --corner tt --out build/signoff/sar_vcm_buffer -j 1
 ```
 
-vcm_loop breaks the loop at node X by a double injection. A voltage source in series between the drain of M1 and node X and a current source into node X each drive one .ac run, and the loop gain is (Tv Ti - 1) / (Tv + Ti - 2), with Tv the voltage ratio across the source and Ti the current ratio. ngspice cannot cut a node inside a subcircuit, so the testbench scales M1 in the cell to a multiplier of 1e-12 and places a copy of M1 at the top level, with its drain on the injection source. The copy must keep the schematic's size, and the testbench prints no figure if the width, length or finger count differs. The loop is run once in track (top plates on vcm, bottom plates on the input) and once in conversion (bottom plates on vcm, top plates floating), and the worse margin is printed.
+vcm_loop breaks the loop at node X by a double injection. A voltage source in series between the drain of M1 and node X and a current source into node X each drive one .ac run. The deck writes the voltage ratio across the source and the share of the injected current that flows into M1's drain for each mode, and `python3 -m sar_measure.loop_gain` combines them into the loop gain and finds every unity-gain crossing. ngspice cannot cut a node inside a subcircuit, so the testbench scales M1 in the cell to a multiplier of 1e-12 and places a copy of M1 at the top level, with its drain on the injection source. The copy must keep the schematic's size, and the testbench writes no record if the width, length or finger count differs. The loop is run once in track (top plates on vcm, bottom plates on the input) and once in conversion (bottom plates on vcm, top plates floating), and the worse margin is printed.
 
-vcm_step first holds at +FS and then moves capacitor 8 of array P to VREF (the strong direction) and capacitor 8 of array N to ground (the weak direction). A second transient holds at -FS from its own operating point. Each error is v(vcm) 25 ns after the source edge, taken against both the level just before the edge and the level at least 50 ns later, whichever is farther. A third transient ramps vdd from 0 V in 1 us with every node at zero and checks vcm and node X at 3 us against the operating point.
+vcm_step first holds at +FS and then moves capacitor 8 of array P to VREF (the strong direction) and capacitor 8 of array N to ground (the weak direction). A second transient holds at -FS from its own operating point. Each error is v(vcm) 25 ns after the source edge, taken against both the level just before the edge and the level at least 50 ns later, whichever is farther. A third transient ramps vdd from 0 V in 20 ns, as the converter rig does, with every node at zero. It prints the time after which vcm stays within 1.17 mV of its operating point, and checks vcm and node X at 3 us.
 
 | Figure | Meaning |
 |---|---|
@@ -74,26 +76,29 @@ vcm_step first holds at +FS and then moves capacitor 8 of array P to VREF (the s
 | error_hold_pos_mv, error_hold_neg_mv | Hold transfer at +FS and -FS |
 | error_p_mv, error_n_mv | Capacitor 8 of array P to VREF, of array N to ground |
 | error_mv | Worst of the four, at most 1.17 mV |
-| startup_error_mv, startup_x_error_mv | vcm and node X after the vdd ramp, against the operating point |
+| startup_ns | Time from the start of the vdd ramp after which vcm stays within 1.17 mV |
+| startup_error_mv, startup_x_error_mv | vcm and node X 3 us after the vdd ramp, against the operating point |
 
 ## Results
 
-These figures come from the schematic at each corner, run with the commands above.
+These figures come from the schematic at each corner, run with the commands above on 2026-12-24, after the start-up source was added.
 
-| Corner | phase_margin_deg | unity_gain_mhz | unity_crossings | m1_margin_v | error_p_mv | error_n_mv | error_mv | startup_error_mv |
+| Corner | phase_margin_deg | unity_gain_mhz | unity_crossings | m1_margin_v | error_p_mv | error_n_mv | error_mv | startup_ns |
 |---|---|---|---|---|---|---|---|---|
-| tt | 70.7 | 33.6 | 1 | 0.49 | 0.22 | 0.40 | 0.40 | 0.0004 |
-| ss_cold | 72.3 | 25.5 | 1 | 0.47 | 0.29 | 0.39 | 0.39 | 0.036 |
-| ff_hot | 70.9 | 37.8 | 1 | 0.50 | 0.17 | 0.29 | 0.29 | 0.0002 |
+| tt | 66.2 | 32.2 | 1 | 0.49 | 0.24 | 0.47 | 0.47 | 923 |
+| ss_cold | 68.3 | 24.6 | 1 | 0.47 | 0.44 | 0.55 | 0.55 | 1220 |
+| ff_hot | 65.9 | 36.4 | 1 | 0.50 | 0.14 | 0.26 | 0.26 | 726 |
 
-Conversion is the worse mode at every corner, by about 3 deg. The hold transfers give under 0.01 mV because the two arrays cancel. One vcm_loop run takes about 15 s of CPU and one vcm_step run about 25 s.
+Conversion is the worse mode at every corner, by 2 deg to 3 deg. The hold transfers give under 0.01 mV because the two arrays cancel. vcm and node X are within 0.01 mV of the operating point 3 us after the vdd ramp at every corner. One vcm_loop run takes about 15 s of CPU and one vcm_step run about 25 s.
 
-The crossings of the corners were run once outside CI. ff_hot at 1.62 V gives 73.9 deg, m1_margin_v 0.37 V and error_mv 0.23 mV. ss_cold at 1.98 V gives 66.3 deg. With the passives swapped against the transistors, ss transistors with low resistors and capacitors give 66.1 deg and ff transistors with high ones give 70.7 deg. These four runs used the step definition of an earlier vcm_step, which took the error against the later level alone.
+The crossings of the corners (ff_hot at 1.62 V, ss_cold at 1.98 V, and the passives swapped against the transistors) were run once outside CI with the earlier cell, which had a 0.8 pF CGATE and no start-up source. They gave 66.1 deg to 73.9 deg. They have not been run again with this cell.
 
-Removing CCOMP drops the margin at tt to 32 deg, so vcm_phase_margin catches the compensation fault.
+With the patch tests/faults/vcm_no_compensation.patch, which leaves CCOMP out, the margin at tt is 32.8 deg, so vcm_phase_margin catches the compensation fault.
 
 ## Limitations
 
 The loop testbench alters M1 by its schematic name (xbuffer.xm1), so it runs only while the buffer is simulated from its schematic.
 
 The compensation zero leaves a closed-loop pole near 1 MHz, which gives a tail of about 0.1 mV that decays over a few hundred nanoseconds after each step. It is included in the error because the error is taken against both levels.
+
+After a 20 ns vdd ramp, vcm takes up to 1220 ns (ss_cold) to stay within 1.17 mV of its level, most of it the doublet's tail after an overshoot of up to 29 mV. The converter therefore needs a power-up time: the rigs hold rst_n low for 540 ns after the ramp starts, and the warm-up conversion absorbs the rest (design note 'VCM buffer started too slowly for the first conversions').

@@ -71,4 +71,4 @@ Schematic, one run per corner, about 30 s of CPU each.
 | ss_cold | 0.172 | 0.139 | 23.7 | 1.36 | 1.691 | 0.61 |
 | ff_hot | 0.0005 | 0.095 | 1.78 | 1.57 | 2.032 | 1.65 |
 
-Two figures are not met. The track error at ss_cold comes from the CDAC top-plate switch (see sar_bootstrap-top-switch.md), and stress_v at ff_hot is 52 mV over 1.98 V (see sar_bootstrap-ff-stress.md).
+Two figures are not met. The track error at ss_cold comes from the CDAC top-plate switch (design note 'Bootstrap track error at ss_cold set by the CDAC top switch'), and stress_v at ff_hot is 52 mV over 1.98 V (design note 'Bootstrap oxide stress over 1.98 V at ff_hot').
