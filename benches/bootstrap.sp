@@ -16,14 +16,15 @@ vin vin_src 0 pwl(0 10m 80n 10m 80.2n 0 505n 0 505.5n 0.61 580n 0.61 580.2n 0.6
 + 1005n 0.6 1005.5n 1.19 1080n 1.19 1080.2n 1.2)
 rin vin_src vin 100
 
-* track 125 ns from 20 ns, boost one cycle later, release the top plate 1 ns first
+* track 125 ns from 20 ns, boost one cycle later
+* close the top plate before the plates leave vcm, open it 1 ns first
 vsample sample_src 0 pulse(0 {vdd} 20n 0.5n 0.5n 124.5n 500n)
 rsample sample_src sample_in 50
 xsample sample_in 0 0 vdd vdd sample sky130_fd_sc_hd__clkbuf_4
 vboost boost_src 0 pulse(0 {vdd} 51.25n 0.5n 0.5n 93.25n 500n)
 rboost boost_src boost_in 50
 xboost boost_in 0 0 vdd vdd boost sky130_fd_sc_hd__clkbuf_4
-vtop top_src 0 pulse(0 {vdd} 20n 0.5n 0.5n 123.5n 500n)
+vtop top_src 0 pulse(0 {vdd} 16n 0.5n 0.5n 127.5n 500n)
 rtop top_src top_in 50
 xtop top_in 0 0 vdd vdd sample_top sky130_fd_sc_hd__clkbuf_4
 

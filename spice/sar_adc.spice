@@ -51,20 +51,24 @@ xgnd_n1 gnd_n1 vss vss vdd vdd gnd_n1_b sky130_fd_sc_hd__buf_2
 xgnd_n0 gnd_n0 vss vss vdd vdd gnd_n0_b sky130_fd_sc_hd__buf_2
 
 * derive hold phases
-* The top plates open on the falling sample, the input switches one delay cell
-* later and the VCM switches two delay cells after the hold edge, so each step
-* is break-before-make at every corner.
+* At the hold the top plates open on the falling sample, the input switches
+* one delay cell later and the VCM switches two delay cells later. At the
+* track start the order reverses: the top plates close first while the
+* bottom plates still sit at VCM, the VCM switches open one delay cell later
+* and the input switches close after two. No plate is left floating while
+* its top plate jumps, so no plate kicks the boosted gate below ground.
 xsample_buf sample vss vss vdd vdd sample_b sky130_fd_sc_hd__buf_2
-xsample_delay sample_b vss vss vdd vdd sample_late sky130_fd_sc_hd__dlygate4sd3_1
-xsample_top sample_b sample_late vss vss vdd vdd sample_top sky130_fd_sc_hd__and2_2
-xswitch_buf sample_late vss vss vdd vdd sample_switch sky130_fd_sc_hd__buf_2
+xsample_delay1 sample_b vss vss vdd vdd sample_mid sky130_fd_sc_hd__dlygate4sd3_1
+xsample_delay2 sample_mid vss vss vdd vdd sample_late sky130_fd_sc_hd__dlygate4sd3_1
+xsample_top sample_b vss vss vdd vdd sample_top sky130_fd_sc_hd__buf_2
+xsample_switch sample_mid sample_late vss vss vdd vdd sample_switch sky130_fd_sc_hd__and2_2
 xboost_buf boost vss vss vdd vdd boost_b sky130_fd_sc_hd__buf_2
 xboost_delay boost_b vss vss vdd vdd boost_late sky130_fd_sc_hd__dlygate4sd3_1
 xboost_switch boost_late vss vss vdd vdd boost_switch sky130_fd_sc_hd__buf_2
 xhold_buf hold vss vss vdd vdd hold_b sky130_fd_sc_hd__buf_2
 xhold_delay1 hold_b vss vss vdd vdd hold_mid sky130_fd_sc_hd__dlygate4sd3_1
 xhold_delay2 hold_mid vss vss vdd vdd hold_late sky130_fd_sc_hd__dlygate4sd3_1
-xhold_cdac hold_b hold_late vss vss vdd vdd hold_cdac sky130_fd_sc_hd__and2_2
+xhold_cdac hold_mid hold_late vss vss vdd vdd hold_cdac sky130_fd_sc_hd__and2_2
 
 * sample inputs
 

@@ -41,7 +41,7 @@ Every length not listed is 0.15 um (0.35 um for MINP).
 
 ## Testbench
 
-The testbench `bootstrap` drives the cell with one sar_cdac in sample mode, with the top plate at vcm through its own switch and the plates parked at vcm by the CDAC between tracks. sample, boost, sample_top and hold come from kit clock buffers driven through 50 ohm with 0.5 ns edges, and vin comes through 100 ohm. Three conversions run at 0 V, 0.6 V and 1.2 V, and each track carries a 10 mV input step 60 ns after it starts.
+The testbench `bootstrap` drives the cell with one sar_cdac in sample mode, with the top plate at vcm through its own switch and the plates parked at vcm by the CDAC between tracks. sample, boost, sample_top and hold come from kit clock buffers driven through 50 ohm with 0.5 ns edges, and vin comes through 100 ohm. As in the top level, the top plate closes before the plates leave VCM, 4 ns ahead of sample. Three conversions run at 0 V, 0.6 V and 1.2 V, and each track carries a 10 mV input step 60 ns after it starts.
 
 You can run it with:
 
@@ -63,12 +63,12 @@ The inverters and MOFFH are included in stress_v. The kit buffers that drive the
 
 ## Results
 
-Schematic, one run per corner, about 30 s of CPU each.
+Schematic, bootstrap testbench, one `signoff sim` run per corner on 2026-12-24, about 30 s of CPU each.
 
 | Corner | track_error_mv | tau_ns | array_tau_ns | gate_drive_v | stress_v | bootstrap_uw |
 |---|---|---|---|---|---|---|
-| tt | 0.00003 | 0.115 | 2.63 | 1.46 | 1.854 | 0.81 |
-| ss_cold | 0.172 | 0.139 | 23.7 | 1.36 | 1.691 | 0.61 |
-| ff_hot | 0.0005 | 0.095 | 1.78 | 1.57 | 2.032 | 1.65 |
+| tt | 0.00003 | 0.112 | 1.34 | 1.46 | 1.843 | 0.81 |
+| ss_cold | 0.00001 | 0.139 | 2.15 | 1.36 | 1.776 | 0.60 |
+| ff_hot | 0.0005 | 0.094 | 0.99 | 1.57 | 2.027 | 1.66 |
 
-Two figures are not met. The track error at ss_cold comes from the CDAC top-plate switch (design note 'Bootstrap track error at ss_cold set by the CDAC top switch'), and stress_v at ff_hot is 52 mV over 1.98 V (design note 'Bootstrap oxide stress over 1.98 V at ff_hot').
+stress_v at ff_hot is 47 mV over 1.98 V and stays open (design note 'Bootstrap oxide stress over 1.98 V at ff_hot'). The track error at ss_cold was 0.17 mV until the CDAC top-plate switch was widened (design note 'Bootstrap track error at ss_cold set by the CDAC top switch').
