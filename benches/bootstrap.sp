@@ -200,6 +200,9 @@ echo "capacitance8_pf = $&capacitance8_pf"
 echo "gate_drive_v = $&gate_drive_v"
 echo "stress_v = $&stress_v"
 echo "bootstrap_uw = $&bootstrap_uw"
+
+* stop before batch mode runs the deck again
+quit
 .endc
 
 .end

@@ -31,6 +31,9 @@ rinput_n input_n vin_n 100
 .control
 run
 wrdata codes.txt v(vin_p) v(vin_n) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
+
+* stop before batch mode runs the deck again
+quit
 .endc
 
 .end

@@ -142,6 +142,9 @@ end
 if copy_error < 1e-9
   echo "m1_margin_v = $&m1_margin"
 end
+
+* stop before batch mode runs the deck again
+quit
 .endc
 
 .end

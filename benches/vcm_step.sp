@@ -158,6 +158,9 @@ echo "start-up transient done"
 echo "startup_ns = $&startup_ns"
 echo "startup_error_mv = $&startup_error_mv"
 echo "startup_x_error_mv = $&startup_x_error_mv"
+
+* stop before batch mode runs the deck again
+quit
 .endc
 
 .end
