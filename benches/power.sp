@@ -16,14 +16,19 @@ rinput_n input_n vin_n 100
 + v(vdd_source) v(vref_source) v(vcm_source)
 .tran 1n 2150n
 
-* average supply power over conversions 2 and 3
-.meas tran supply_w avg par('-v(vdd_source)*i(vsupply)') from=1125n to=2125n
-.meas tran reference_w avg par('-v(vref_source)*i(vreference)') from=1125n to=2125n
-.meas tran common_w avg par('-v(vcm_source)*i(vcommon)') from=1125n to=2125n
-.meas tran power_mw param='(supply_w+reference_w+common_w)*1e3'
-
 .control
 run
+
+* average supply power over conversions 2 and 3
+let supply_power = -v(vdd_source)*i(vsupply)
+let reference_power = -v(vref_source)*i(vreference)
+let common_power = -v(vcm_source)*i(vcommon)
+meas tran supply_w avg supply_power from=1125n to=2125n
+meas tran reference_w avg reference_power from=1125n to=2125n
+meas tran common_w avg common_power from=1125n to=2125n
+let power_mw = (supply_w + reference_w + common_w)*1e3
+echo "power_mw = $&power_mw"
+
 wrdata codes.txt v(vin_p) v(vin_n) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 
 * stop before batch mode runs the deck again

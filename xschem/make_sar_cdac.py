@@ -11,10 +11,10 @@ DEVICES = Path("/usr/local/share/xschem/xschem_library/devices")
 BITS = range(8, -1, -1)
 
 # driver widths in um, index = capacitor
-REF_WIDTH = {8: 16, 7: 8, 6: 4, 5: 2, 4: 1, 3: 0.5, 2: 0.5, 1: 0.5, 0: 0.5}
+REF_WIDTH = {8: 20, 7: 10, 6: 5, 5: 2.5, 4: 1.25, 3: 0.625, 2: 0.625, 1: 0.625, 0: 0.625}
 GND_WIDTH = {8: 4, 7: 2, 6: 1, 5: 0.5, 4: 0.42, 3: 0.42, 2: 0.42, 1: 0.42, 0: 0.42}
 VCM_WIDTH = {8: 8, 7: 4, 6: 2, 5: 1, 4: 0.5, 3: 0.42, 2: 0.42, 1: 0.42, 0: 0.42}
-WHY_REF = "tau under 4 ns on capacitor 8 at ss_cold, 0.25 V overdrive"
+WHY_REF = "a quarter over its settling size, so a plate at VREF moves like one at ground under the comparator kick"
 WHY_GND = "full vdd of gate drive, a quarter of the pfet width"
 WHY_VCM = "nfet alone conducts at ss_cold, sized there"
 

@@ -70,7 +70,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -1000 0 0 {name=XCd model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1800 -1030 0 0 {name=l54 lab=top}
 C {devices/lab_pin.sym} 1800 -970 0 0 {name=l55 lab=botd}
 T {2 um units, matching sets the size} 0 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MR8 L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=MR8 L=0.15 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -730 0 0 {name=l56 lab=vref}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l57 lab=ref_gate8}
 C {devices/lab_pin.sym} 20 -670 0 0 {name=l58 lab=bot8}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 20 -280 0 0 {name=l68 lab=vcm}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l69 lab=vcm_off8}
 C {devices/lab_pin.sym} 20 -220 0 0 {name=l70 lab=bot8}
 C {devices/lab_pin.sym} 20 -250 0 0 {name=l71 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MR7 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MR7 L=0.15 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -730 0 0 {name=l72 lab=vref}
 C {devices/lab_pin.sym} 280 -700 0 0 {name=l73 lab=ref_gate7}
 C {devices/lab_pin.sym} 320 -670 0 0 {name=l74 lab=bot7}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 320 -280 0 0 {name=l84 lab=vcm}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=l85 lab=vcm_off7}
 C {devices/lab_pin.sym} 320 -220 0 0 {name=l86 lab=bot7}
 C {devices/lab_pin.sym} 320 -250 0 0 {name=l87 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MR6 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -700 0 0 {name=MR6 L=0.15 W=5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -730 0 0 {name=l88 lab=vref}
 C {devices/lab_pin.sym} 580 -700 0 0 {name=l89 lab=ref_gate6}
 C {devices/lab_pin.sym} 620 -670 0 0 {name=l90 lab=bot6}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 620 -280 0 0 {name=l100 lab=vcm}
 C {devices/lab_pin.sym} 580 -250 0 0 {name=l101 lab=vcm_off6}
 C {devices/lab_pin.sym} 620 -220 0 0 {name=l102 lab=bot6}
 C {devices/lab_pin.sym} 620 -250 0 0 {name=l103 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=MR5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -700 0 0 {name=MR5 L=0.15 W=2.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -730 0 0 {name=l104 lab=vref}
 C {devices/lab_pin.sym} 880 -700 0 0 {name=l105 lab=ref_gate5}
 C {devices/lab_pin.sym} 920 -670 0 0 {name=l106 lab=bot5}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 920 -280 0 0 {name=l116 lab=vcm}
 C {devices/lab_pin.sym} 880 -250 0 0 {name=l117 lab=vcm_off5}
 C {devices/lab_pin.sym} 920 -220 0 0 {name=l118 lab=bot5}
 C {devices/lab_pin.sym} 920 -250 0 0 {name=l119 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MR4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MR4 L=0.15 W=1.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -730 0 0 {name=l120 lab=vref}
 C {devices/lab_pin.sym} 1180 -700 0 0 {name=l121 lab=ref_gate4}
 C {devices/lab_pin.sym} 1220 -670 0 0 {name=l122 lab=bot4}
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 1220 -280 0 0 {name=l132 lab=vcm}
 C {devices/lab_pin.sym} 1180 -250 0 0 {name=l133 lab=vcm_off4}
 C {devices/lab_pin.sym} 1220 -220 0 0 {name=l134 lab=bot4}
 C {devices/lab_pin.sym} 1220 -250 0 0 {name=l135 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -700 0 0 {name=MR3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -700 0 0 {name=MR3 L=0.15 W=0.625 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -730 0 0 {name=l136 lab=vref}
 C {devices/lab_pin.sym} 1480 -700 0 0 {name=l137 lab=ref_gate3}
 C {devices/lab_pin.sym} 1520 -670 0 0 {name=l138 lab=bot3}
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 1520 -280 0 0 {name=l148 lab=vcm}
 C {devices/lab_pin.sym} 1480 -250 0 0 {name=l149 lab=vcm_off3}
 C {devices/lab_pin.sym} 1520 -220 0 0 {name=l150 lab=bot3}
 C {devices/lab_pin.sym} 1520 -250 0 0 {name=l151 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -700 0 0 {name=MR2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -700 0 0 {name=MR2 L=0.15 W=0.625 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -730 0 0 {name=l152 lab=vref}
 C {devices/lab_pin.sym} 1780 -700 0 0 {name=l153 lab=ref_gate2}
 C {devices/lab_pin.sym} 1820 -670 0 0 {name=l154 lab=bot2}
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 1820 -280 0 0 {name=l164 lab=vcm}
 C {devices/lab_pin.sym} 1780 -250 0 0 {name=l165 lab=vcm_off2}
 C {devices/lab_pin.sym} 1820 -220 0 0 {name=l166 lab=bot2}
 C {devices/lab_pin.sym} 1820 -250 0 0 {name=l167 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -700 0 0 {name=MR1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -700 0 0 {name=MR1 L=0.15 W=0.625 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -730 0 0 {name=l168 lab=vref}
 C {devices/lab_pin.sym} 2080 -700 0 0 {name=l169 lab=ref_gate1}
 C {devices/lab_pin.sym} 2120 -670 0 0 {name=l170 lab=bot1}
@@ -230,7 +230,7 @@ C {devices/lab_pin.sym} 2120 -280 0 0 {name=l180 lab=vcm}
 C {devices/lab_pin.sym} 2080 -250 0 0 {name=l181 lab=vcm_off1}
 C {devices/lab_pin.sym} 2120 -220 0 0 {name=l182 lab=bot1}
 C {devices/lab_pin.sym} 2120 -250 0 0 {name=l183 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -700 0 0 {name=MR0 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -700 0 0 {name=MR0 L=0.15 W=0.625 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -730 0 0 {name=l184 lab=vref}
 C {devices/lab_pin.sym} 2380 -700 0 0 {name=l185 lab=ref_gate0}
 C {devices/lab_pin.sym} 2420 -670 0 0 {name=l186 lab=bot0}
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 2420 -280 0 0 {name=l196 lab=vcm}
 C {devices/lab_pin.sym} 2380 -250 0 0 {name=l197 lab=vcm_off0}
 C {devices/lab_pin.sym} 2420 -220 0 0 {name=l198 lab=bot0}
 C {devices/lab_pin.sym} 2420 -250 0 0 {name=l199 lab=vdd}
-T {VREF pfet: tau under 4 ns on capacitor 8 at ss_cold, 0.25 V overdrive. Ground nfet: full vdd of gate drive, a quarter of the pfet width. VCM gate: nfet alone conducts at ss_cold, sized there} 0 -800 0 0 0.2 0.2 {}
+T {VREF pfet: a quarter over its settling size, so a plate at VREF moves like one at ground under the comparator kick. Ground nfet: full vdd of gate drive, a quarter of the pfet width. VCM gate: nfet alone conducts at ss_cold, sized there} 0 -800 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor4_1.sym} 0 0 0 0 {name=XNOR8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 -60 0 0 {name=l200 lab=ref8}
 C {devices/lab_pin.sym} -60 -20 0 0 {name=l201 lab=gnd8}
