@@ -63,7 +63,7 @@ The inverters and MOFFH are included in stress_v. The kit buffers that drive the
 
 ## Results
 
-Schematic, bootstrap testbench, one `signoff sim` run per corner on 2026-12-24, about 30 s of CPU each.
+Schematic, bootstrap testbench, one `signoff sim` run per corner on 2026-12-24, about 30 s of CPU each. They predate the widening of the CDAC's VREF switches by a quarter on 2026-12-25, which these benches load; the CI run of that day gives the current figures.
 
 | Corner | track_error_mv | tau_ns | array_tau_ns | gate_drive_v | stress_v | bootstrap_uw |
 |---|---|---|---|---|---|---|

@@ -81,7 +81,7 @@ vcm_step first holds at +FS and then moves capacitor 8 of array P to VREF (the s
 
 ## Results
 
-These figures come from the schematic at each corner, run with the commands above on 2026-12-24, after the start-up source was added.
+These figures come from the schematic at each corner, run with the commands above on 2026-12-24, after the start-up source was added. They predate the widening of the CDAC's VREF switches by a quarter on 2026-12-25, which these benches load; the CI run of that day gives the current figures.
 
 | Corner | phase_margin_deg | unity_gain_mhz | unity_crossings | m1_margin_v | error_p_mv | error_n_mv | error_mv | startup_ns |
 |---|---|---|---|---|---|---|---|---|
