@@ -53,7 +53,7 @@ Findings of the first review
      - High
      - State 15 parks every plate at VCM; the boost is applied one cycle after sample.
      - convert_dc prints stress_v at every corner after a -0.9 FS then +0.9 FS pair (project row gate_stress).
-     - Not met: 2.097 V at tt, 2.031 V at ss_cold and 2.072 V at ff_hot, listed in the pending list. The track start now closes the top plates before the bottom plates leave VCM (note 'Floating plates at the track start kick the boosted gate'). The bootstrap cell's own bench reaches 1.843 V at tt and 2.027 V at ff_hot (2026-12-24).
+     - Not met: 2.097 V at tt, 2.031 V at ss_cold and 2.072 V at ff_hot, listed in the pending list. The track start now closes the top plates before the bottom plates leave VCM (note 'Floating plates at the track start kick the boosted gate'). The converter's peak comes from the bootstrap body reset running ahead of the gate pulldown at the hold (note 'Body reset ahead of the gate pulldown at the hold'). The bootstrap cell's own bench reaches 1.843 V at tt and 2.027 V at ff_hot (2026-12-24).
    * - R7
      - With no idle state the first track starts from uncharged boost capacitors, so the zero-input code measures start-up.
      - Medium
@@ -83,7 +83,7 @@ Findings of the first review
      - Medium
      - A counted CI time table; one ngspice process per run.
      - CPU time of convert_dc at ss_cold and the wall time of the whole CI run.
-     - convert_dc at ss_cold takes 12.3 min of CPU. The whole CI run on a clean clone took 18.3 min of wall time (2026-12-25).
+     - convert_dc at ss_cold takes 12.3 min of CPU. The whole CI run on a clean clone took 18.3 min and 20.6 min of wall time in two runs of 2026-12-25.
    * - R12
      - In a plain FVF, M1's drain sits at M2's gate-source voltage, below vcm plus VDSAT at ff_hot.
      - High

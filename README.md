@@ -61,7 +61,7 @@ One ngspice process runs each bench at one corner on one thread. CPU times of 20
 | comparator | 13 s |
 | vcm_loop | 5 s |
 
-The whole `.ci/run` on a clean clone took 18.3 min of wall time and 78 min of CPU on 8 cores (the CI run of 2026-12-25).
+The whole `.ci/run` on a clean clone took 18.3 min of wall time and 78 min of CPU on 8 cores in the first CI run of 2026-12-25, and 20.6 min and 76 min in the second, which shared the machine with one other simulation.
 
 ## Design review
 
