@@ -57,7 +57,7 @@ One ngspice process runs each bench at one corner on one thread. CPU times of 20
 | convert_dc | 12.3 min at ss_cold, 12.4 min at tt, 12.5 min at ff_hot |
 | power | 14.6 min at tt |
 | offset | 3.0 min to 3.5 min per mismatch sample at tt (wall time of one thread in the CI run) |
-| vcm_step | about 15 s |
+| vcm_step | 34 s at tt |
 | comparator | 13 s |
 | vcm_loop | 5 s |
 
