@@ -15,7 +15,7 @@ REF_WIDTH = {8: 20, 7: 10, 6: 5, 5: 2.5, 4: 1.25, 3: 0.625, 2: 0.625, 1: 0.625, 
 GND_WIDTH = {8: 4, 7: 2, 6: 1, 5: 0.5, 4: 0.42, 3: 0.42, 2: 0.42, 1: 0.42, 0: 0.42}
 VCM_WIDTH = {8: 8, 7: 4, 6: 2, 5: 1, 4: 0.5, 3: 0.42, 2: 0.42, 1: 0.42, 0: 0.42}
 WHY_REF = "a quarter over its settling size, so a plate at VREF moves like one at ground under the comparator kick"
-WHY_GND = "full vdd of gate drive, a quarter of the pfet width"
+WHY_GND = "full vdd of gate drive, a fifth of the pfet width"
 WHY_VCM = "nfet alone conducts at ss_cold, sized there"
 
 FET = ("L={l} W={w} nf={nf} mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "

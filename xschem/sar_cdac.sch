@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 2420 -280 0 0 {name=l196 lab=vcm}
 C {devices/lab_pin.sym} 2380 -250 0 0 {name=l197 lab=vcm_off0}
 C {devices/lab_pin.sym} 2420 -220 0 0 {name=l198 lab=bot0}
 C {devices/lab_pin.sym} 2420 -250 0 0 {name=l199 lab=vdd}
-T {VREF pfet: a quarter over its settling size, so a plate at VREF moves like one at ground under the comparator kick. Ground nfet: full vdd of gate drive, a quarter of the pfet width. VCM gate: nfet alone conducts at ss_cold, sized there} 0 -800 0 0 0.2 0.2 {}
+T {VREF pfet: a quarter over its settling size, so a plate at VREF moves like one at ground under the comparator kick. Ground nfet: full vdd of gate drive, a fifth of the pfet width. VCM gate: nfet alone conducts at ss_cold, sized there} 0 -800 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor4_1.sym} 0 0 0 0 {name=XNOR8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} -60 -60 0 0 {name=l200 lab=ref8}
 C {devices/lab_pin.sym} -60 -20 0 0 {name=l201 lab=gnd8}
