@@ -1,6 +1,6 @@
 * bootstrapped input switch tracking
 .include ../build/xschem/sar_bootstrap.spice
-.include ../build/xschem/sar_cdac.spice
+.include ../spice/sar_dac.spice
 
 * feed the rails through their source impedances
 vmain vmain_src 0 {vdd}
@@ -40,7 +40,7 @@ xboot vin sample boost bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd vdd_boo
 vsense8 bot8 array8 0
 
 xcdac top array8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ hold sample_top vref vcm vdd 0 sar_cdac
++ hold sample_top vref vcm vdd 0 sar_dac
 
 * save only the measured nodes
 .save v(vin) v(top) v(sample) v(boost) v(vdd_boot) i(vcell) i(vsense8)

@@ -1,6 +1,6 @@
 * Comparator decision bench
 .include ../build/xschem/sar_comparator.spice
-.include ../build/xschem/sar_cdac.spice
+.include ../spice/sar_dac.spice
 
 * Feed the supplies
 vcomparator comparator_source 0 {vdd}
@@ -28,9 +28,9 @@ xsample sample_in 0 0 vdd vdd sample_top sky130_fd_sc_hd__buf_2
 
 * Load the inputs with both arrays, array N on inp and array P on inn
 xcdac_n inp bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd sample_top vref vcm_n vdd 0 sar_cdac
++ vdd sample_top vref vcm_n vdd 0 sar_dac
 xcdac_p inn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdd sample_top vref vcm_p vdd 0 sar_cdac
++ vdd sample_top vref vcm_p vdd 0 sar_dac
 
 * Clock the comparator, a warm-up pulse and then one pulse per measured decision
 vclk clk_source 0 pwl(0 0 3n 0 3.5n {vdd} 13n {vdd} 13.5n 0 25n 0 25.5n {vdd} 35n {vdd} 35.5n 0

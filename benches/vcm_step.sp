@@ -1,7 +1,7 @@
 VCM buffer settling after the switching steps
 
 .include ../build/xschem/sar_vcm_buffer.spice
-.include ../build/xschem/sar_cdac.spice
+.include ../spice/sar_dac.spice
 
 * feed supplies and references
 Vsupply vdd_source 0 {vdd}
@@ -66,9 +66,9 @@ XSND inn botnd sample sample_b vdd 0 input_switch
 
 * load vcm with both arrays
 XCDAC_P topp botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botpd refp8 idle idle idle idle idle idle idle idle
-+ idle idle idle idle idle idle idle idle idle hold sample_top vref vcm vdd 0 sar_cdac
++ idle idle idle idle idle idle idle idle idle hold sample_top vref vcm vdd 0 sar_dac
 XCDAC_N topn botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 botnd idle idle idle idle idle idle idle idle idle
-+ gndn8 idle idle idle idle idle idle idle idle hold sample_top vref vcm vdd 0 sar_cdac
++ gndn8 idle idle idle idle idle idle idle idle hold sample_top vref vcm vdd 0 sar_dac
 
 * place the buffer
 Xbuffer vcm_in vcm vdd 0 sar_vcm_buffer

@@ -1,5 +1,7 @@
 * SAR ADC top level
 
+.include sar_dac.spice
+
 .subckt sar_adc vin_p vin_n vcm_in vref clk_in clk
 + sample boost hold cmp_clk
 + ref_p8 ref_p7 ref_p6 ref_p5 ref_p4 ref_p3 ref_p2 ref_p1 ref_p0
@@ -79,11 +81,11 @@ xbootstrap_n vin_n sample_switch boost_switch bot_n8 bot_n7 bot_n6 bot_n5 bot_n4
 xcdac_p top_p bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 bot_pd
 + ref_p8_b ref_p7_b ref_p6_b ref_p5_b ref_p4_b ref_p3_b ref_p2_b ref_p1_b ref_p0_b
 + gnd_p8_b gnd_p7_b gnd_p6_b gnd_p5_b gnd_p4_b gnd_p3_b gnd_p2_b gnd_p1_b gnd_p0_b
-+ hold_cdac sample_top vref vcm vdd vss sar_cdac
++ hold_cdac sample_top vref vcm vdd vss sar_dac
 xcdac_n top_n bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 bot_nd
 + ref_n8_b ref_n7_b ref_n6_b ref_n5_b ref_n4_b ref_n3_b ref_n2_b ref_n1_b ref_n0_b
 + gnd_n8_b gnd_n7_b gnd_n6_b gnd_n5_b gnd_n4_b gnd_n3_b gnd_n2_b gnd_n1_b gnd_n0_b
-+ hold_cdac sample_top vref vcm vdd vss sar_cdac
++ hold_cdac sample_top vref vcm vdd vss sar_dac
 
 * compare top plates
 * topn sits above topp exactly when vin_p is above vin_n, so topn is the positive input.

@@ -2,13 +2,18 @@
 """Binary CDAC schematic writer."""
 
 import math
+import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
-XSCHEM = Path("/opt/pdk/sky130A/libs.tech/xschem")
-DEVICES = Path("/usr/local/share/xschem/xschem_library/devices")
+XSCHEM = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem"
+DEVICES = Path(shutil.which("xschem") or "/usr/local/bin/xschem").resolve().parent.parent / "share/xschem/xschem_library/devices"
 BITS = range(8, -1, -1)
+
+# units per capacitor, the dummy last
+UNITS = {8: 256, 7: 128, 6: 64, 5: 32, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1, "d": 1}
 
 # driver widths in um, index = capacitor
 REF_WIDTH = {8: 20, 7: 10, 6: 5, 5: 2.5, 4: 1.25, 3: 0.625, 2: 0.625, 1: 0.625, 0: 0.625}
@@ -35,9 +40,11 @@ def pins(symbol):
 
 
 class Sheet:
-    def __init__(self):
+    def __init__(self, title):
         self.lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
         self.labels = 0
+        self.text(-400, -2200, title)
+        self.text(-400, -2160, "Written by xschem/make_sar_cdac.py, do not edit by hand")
 
     def text(self, x, y, words):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}")
@@ -60,19 +67,24 @@ def fet(model, width, length=0.15):
     return FET.format(l=length, w=width, nf=max(1, math.ceil(width / 2)), model=model)
 
 
-def write(units_of):
-    sheet = Sheet()
+def gate_nets():
+    """Driver gate nets between the control cell and the array, in port order."""
+    return [f"{kind}{k}" for kind in ("ref_gate", "gnd_gate", "vcm_on", "vcm_off") for k in BITS]
+
+
+def write_array():
+    sheet = Sheet("Binary CDAC array")
 
     # place ports
-    ports = ["top", *[f"bot{k}" for k in BITS], "botd", *[f"ref{k}" for k in BITS], *[f"gnd{k}" for k in BITS],
-             "hold", "sample_top", "vref", "vcm", "vdd", "vss"]
+    ports = ["top", *[f"bot{k}" for k in BITS], "botd", *gate_nets(), "hold", "hold_b", "sample_top", "sample_top_b",
+             "vref", "vcm", "vdd", "vss"]
     for row, net in enumerate(ports):
-        kind = "ipin" if re.match(r"(ref|gnd)\d|hold|sample_top", net) else "iopin"
+        kind = "ipin" if re.match(r"(ref_gate|gnd_gate|vcm_on|vcm_off)\d|hold|sample_top", net) else "iopin"
         sheet.port(kind, -400, -2000 + 40 * row, net)
 
     # place capacitor groups
-    for column, k in enumerate([*BITS, "d"]):
-        units = units_of.get(k, 1 if k == "d" else 2 ** k)
+    for column, k in enumerate(UNITS):
+        units = UNITS[k]
         name = f"XC{k}[{units - 1}:0]" if units > 1 else f"XC{k}"
         sheet.place("sky130_fd_pr/cap_mim_m3_1.sym", 200 * column, -1000,
                     f"name={name} model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X", {"c0": "top", "c1": f"bot{k}"})
@@ -91,6 +103,30 @@ def write(units_of):
                     {"S": "vcm", "G": f"vcm_off{k}", "D": f"bot{k}", "B": "vdd"})
     sheet.text(0, -800, f"VREF pfet: {WHY_REF}. Ground nfet: {WHY_GND}. VCM gate: {WHY_VCM}")
 
+    # place dummy and top-plate switches
+    sheet.place("sky130_fd_pr/nfet_01v8.sym", 200, 100, "name=MDN " + fet("nfet_01v8", 0.42),
+                {"D": "botd", "G": "hold", "S": "vcm", "B": "vss"})
+    sheet.place("sky130_fd_pr/pfet_01v8.sym", 400, 100, "name=MDP " + fet("pfet_01v8", 0.42),
+                {"S": "vcm", "G": "hold_b", "D": "botd", "B": "vdd"})
+    sheet.place("sky130_fd_pr/nfet_01v8.sym", 800, 100, "name=MTN " + fet("nfet_01v8", 16),
+                {"D": "top", "G": "sample_top", "S": "vcm", "B": "vss"})
+    sheet.place("sky130_fd_pr/pfet_01v8.sym", 1000, 100, "name=MTP " + fet("pfet_01v8", 16),
+                {"S": "vcm", "G": "sample_top_b", "D": "top", "B": "vdd"})
+    sheet.text(800, 20, "Top switch: wide for 2 ns at ss_cold, where the pfet is off; its charge injection is common mode")
+
+    return "\n".join(sheet.lines) + "\n"
+
+
+def write_control():
+    sheet = Sheet("CDAC break-before-make control")
+
+    # place ports
+    ports = [*[f"ref{k}" for k in BITS], *[f"gnd{k}" for k in BITS], "hold", "sample_top", *gate_nets(),
+             "hold_b", "sample_top_b", "vdd", "vss"]
+    for row, net in enumerate(ports):
+        kind = "ipin" if re.match(r"(ref|gnd)\d|hold$|sample_top$|vdd|vss", net) else "opin"
+        sheet.port("iopin" if net in ("vdd", "vss") else kind, -400, -2000 + 40 * row, net)
+
     # place break-before-make gates
     for column, k in enumerate(BITS):
         x = 300 * column
@@ -108,32 +144,23 @@ def write(units_of):
                     {"A": f"gnd{k}", "B": f"vcm_off{k}", "X": f"gnd_gate{k}"})
     sheet.text(0, -80, "A driver turns on only after its VCM switch is off, and the VCM switch only after both drivers are off")
 
-    # place dummy, top-plate switch and decoupling
+    # place hold and top-plate inverters
     sheet.place("sky130_stdcells/inv_1.sym", 0, 900, f"name=XHOLDB {CELL}", {"A": "hold", "Y": "hold_b"})
-    sheet.place("sky130_fd_pr/nfet_01v8.sym", 200, 900, "name=MDN " + fet("nfet_01v8", 0.42),
-                {"D": "botd", "G": "hold", "S": "vcm", "B": "vss"})
-    sheet.place("sky130_fd_pr/pfet_01v8.sym", 400, 900, "name=MDP " + fet("pfet_01v8", 0.42),
-                {"S": "vcm", "G": "hold_b", "D": "botd", "B": "vdd"})
     sheet.place("sky130_stdcells/inv_1.sym", 600, 900, f"name=XTOPB {CELL}", {"A": "sample_top", "Y": "sample_top_b"})
-    sheet.place("sky130_fd_pr/nfet_01v8.sym", 800, 900, "name=MTN " + fet("nfet_01v8", 16),
-                {"D": "top", "G": "sample_top", "S": "vcm", "B": "vss"})
-    sheet.place("sky130_fd_pr/pfet_01v8.sym", 1000, 900, "name=MTP " + fet("pfet_01v8", 16),
-                {"S": "vcm", "G": "sample_top_b", "D": "top", "B": "vdd"})
-    sheet.text(800, 820, "Top switch: wide for 2 ns at ss_cold, where the pfet is off; its charge injection is common mode")
-    sheet.place("sky130_fd_pr/cap_mim_m3_1.sym", 1300, 900, "name=CREF[3:0] model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X",
-                {"c0": "vref", "c1": "vss"})
-    sheet.text(1300, 820, "VREF decoupling, 10 pF holds the capacitor 8 step")
 
     # add estimated wire loads
-    wires = {"top": "40f", **{f"bot{k}": f"{2 + 2 ** k / 16:g}f" for k in BITS}, "botd": "2f", "vcm": "30f", "vref": "30f"}
+    wires = {net: "3f" for net in gate_nets()}
+    wires.update({"hold": "10f", "hold_b": "5f", "sample_top": "5f", "sample_top_b": "5f"})
     for column, (net, value) in enumerate(wires.items()):
         sheet.place("devices/capa.sym", 200 * column, 1200, f"name=CW{column} m=1 value={value}", {"p": net, "m": "vss"})
-    sheet.text(0, 1120, "Wire estimates until layout")
+    sheet.text(0, 1120, "Wire estimates to the drawn array")
 
     return "\n".join(sheet.lines) + "\n"
 
 
 if __name__ == "__main__":
-    target = Path(sys.argv[1] if len(sys.argv) > 1 else "xschem/sar_cdac.sch")
-    target.write_text(write({}))
-    print(f"wrote {target}")
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "xschem")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in (("sar_cdac.sch", write_array()), ("sar_cdac_control.sch", write_control())):
+        (folder / name).write_text(text)
+        print(f"wrote {folder / name}")
