@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all netlists logic stress test dc signoff clean python-packages
+.PHONY: all netlists logic stress test dc signoff crossings clean python-packages
 
 all: netlists logic stress
 
@@ -70,6 +70,22 @@ dc: all python-packages
 
 signoff: all
 	signoff run signoff/sar_adc.toml
+
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := comparator vcm_loop vcm_step bootstrap
+
+# run the block benches at the crossings
+# Corners of one bench run in turn, because they share the bench's run folder.
+crossings: $(CROSSING_BENCHES:%=build/crossings/%.log)
+
+build/crossings/%.log: $(NETLISTS)
+	@mkdir -p $(@D)
+	@for corner in $(CROSSINGS); do \
+	  echo "running $* at $$corner"; \
+	  signoff sim crossings/crossings.toml $* --corner $$corner || exit 1; \
+	done >$@.part 2>&1
+	@mv $@.part $@
+	@grep -h "^$* \|^row " $@
 
 clean:
 	rm -rf build
