@@ -11,10 +11,13 @@ rinput_p input_p vin_p 100
 rinput_n input_n vin_n 100
 
 * run four conversions
+* The largest step is given apart from the print step, because ngspice
+* derives its smallest step and breakpoint spacing from it, and a 0.05 ns
+* print step alone made the run stall at a clock edge.
 .save v(vin_p) v(vin_n) v(valid) v(data9) v(data8) v(data7) v(data6) v(data5)
 + v(data4) v(data3) v(data2) v(data1) v(data0) i(vsupply) i(vreference) i(vcommon)
 + v(vdd_source) v(vref_source) v(vcm_source)
-.tran 1n 2150n
+.tran 1n 2150n 0 1n
 
 .control
 run
