@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all netlists logic stress test dc signoff crossings clean python-packages
+.PHONY: all netlists logic stress layout test dc signoff crossings clean python-packages
 
-all: netlists logic stress
+all: netlists logic stress layout
 
 netlists: $(NETLISTS)
 
@@ -50,6 +50,25 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$@.log 2>&1
 	@grep -qi '^\.subckt $*' $@ || { cat $@.log; echo "no subcircuit in $@"; exit 1; }
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/sar_cdac.gds
+
+# draw the CDAC array
+# Magic exits 0 after an error in the script, so the rule checks the log and the GDS itself.
+build/layout/sar_cdac.gds: layout/sar_cdac.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/sar_cdac.log 2>&1
+	@if grep -q '^Error' $(@D)/sar_cdac.log || [ ! -s $@ ]; then cat $(@D)/sar_cdac.log; rm -f $@; echo "magic did not write $@"; exit 1; fi
+	@grep '^wrote' $(@D)/sar_cdac.log
+
+# plot the drawn array for the block guide
+# KLayout is needed here alone, so the plot stays out of all.
+doc/sar_cdac_layout.png: build/layout/sar_cdac.gds layout/plot_sar_cdac.py
+	$(PYTHON_EXE) layout/plot_sar_cdac.py $< $@ 900
 
 # install measurement packages
 python-packages:
