@@ -1,0 +1,102 @@
+# Binary CDAC array
+
+The cell is one of the converter's two capacitor arrays together with the switches on its plates. It contains 512 cap_mim_m3_1 units of 2 um x 2 um, grouped as capacitors 8 to 0 (256 down to 1 unit) and one dummy unit, with every top plate (c0) on `top`. Each capacitor's bottom plate has a three-way driver: a pfet_01v8 to vref with its n-well on vref, an nfet_01v8 to ground and a transmission gate to vcm. The dummy has a VCM transmission gate of its own, switched by hold, and the top-plate switch joins `top` to vcm while sample_top is high. The break-before-make gates that drive these gates are in the schematic cell sar_cdac_control, and the VREF decoupling is placed one level up.
+
+The cell is drawn. Every bench reads the netlist that Magic extracts from it (capacitance only) once the models configuration gives the cell its layout key. The schematic `xschem/sar_cdac.sch` is written by `xschem/make_sar_cdac.py` and carries no wire loads. The wire estimates on the gate nets between the two cells stay in sar_cdac_control.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| top | inout | Top plate of every unit, to the comparator |
+| bot8 to bot0 | inout | Bottom plates of capacitors 8 to 0, also driven by the input switches |
+| botd | inout | Bottom plate of the dummy unit |
+| ref_gate8 to ref_gate0 | input | Gates of the VREF pfets, low connects the plate to vref |
+| gnd_gate8 to gnd_gate0 | input | Gates of the ground nfets, high connects the plate to ground |
+| vcm_on8 to vcm_on0, vcm_off8 to vcm_off0 | input | Complementary gates of each plate's VCM switch |
+| hold, hold_b | input | Complementary gates of the dummy's VCM switch |
+| sample_top, sample_top_b | input | Complementary gates of the top-plate switch |
+| vref | supply | 1.2 V reference, sources and n-well of the VREF pfets |
+| vcm | supply | 0.6 V common mode from sar_vcm_buffer |
+| vdd, vss | supply | 1.62 V to 1.98 V, and ground with the dummy ring |
+
+## Switch sizes
+
+Every length is 0.15 um, and every finger is at most 2 um wide.
+
+| Device | Width (um), capacitor 8 first | Reason |
+|---|---|---|
+| VREF pfet | 20, 10, 5, 2.5, 1.25, then 0.625 | A quarter over its settling size, so a plate at VREF moves like one at ground under the comparator kick |
+| Ground nfet | 4, 2, 1, 0.5, then 0.42 | Full vdd of gate drive, a fifth of the pfet |
+| VCM nfet and pfet | 8, 4, 2, 1, 0.5, then 0.42 | The nfet alone conducts at ss_cold, sized there |
+| Dummy VCM switch | 0.42 each | One unit |
+| Top-plate switch | 16 each | 2 ns at ss_cold, where its pfet is off |
+
+## Layout
+
+![Drawn sar_cdac](sar_cdac_layout.png)
+
+The array is 32 columns by 16 rows of units, surrounded by a ring of 100 dummy units. Every ring unit has its plates shorted, and the ring is tied to vss on met3, so LVS drops it. Columns away from the centre each hold a single capacitor. Counted outward from the centre, they hold capacitors 8, 7, 8, 6, 8, 7, 8, 5 and then the same sequence again, mirrored on the two sides. The two centre columns hold capacitors 4, 3 and 2 in rows mirrored about the middle, and the middle four units hold capacitor 1 on one diagonal and capacitor 0 and the dummy on the other. Every capacitor's units are therefore placed symmetrically about the centre of the array in x and in y, and the single units of capacitor 0 and the dummy sit beside it.
+
+The top plates are joined on met4. One strap runs over each column into a bus in the widened gap under the north ring row, and a spine east of the ring takes `top` down to the top-plate switch. The bottom plates stay on met3 and met2 below that. A whole column is joined on met3 beside its strap and leaves south on met2 under the ring. The centre units reach their own met2 tracks through met3 stubs into a channel between the two centre columns. Every bottom-plate net then runs on a met3 bus under the array to its driver group. The drivers stand in four rows south of the array (VREF pfets, ground nfets, VCM nfets and VCM pfets), one group for each capacitor from 8 on the west to 0, then the dummy switch and the top-plate switch under the spine.
+
+The whole cell measures 184.0 um x 103.7 um (19083 um2, from LVS). The script `layout/sar_cdac.tcl` draws it in Magic from the kit's own device procedures and writes a flat GDS. The unit side is the parameter `unit_side`, and the number of units of each capacitor is one line of the script, as it is in `make_sar_cdac.py`. A capacitor given fewer units than its columns hold leaves the spare positions as shorted dummies.
+
+You can draw the cell and its plot with:
+
+```
+make layout
+make doc/sar_cdac_layout.png
+```
+
+The plot needs the klayout module of `$PYTHON_EXE`, so it is not part of `make all`. Magic exits with status 0 after an error in a script, so the make rule fails when the log holds an error or the GDS is missing.
+
+## Sign-off
+
+`signoff/sar_cdac.toml` (kind analog) checks the cell with Magic DRC, the kit's KLayout deck and netgen LVS, extracts it, and runs one row at the three corners of the converter (tt, ss_cold and ff_hot).
+
+| Row | Limit | Figure |
+|---|---|---|
+| cdac_ratio | at most 0.1 LSB | cdac_ac.ratio_error_lsb |
+
+The testbench `benches/cdac_ac.sp` holds every plate and `top` at DC through voltage sources with every switch off. It drives one bottom plate at a time with 1 V of AC at 1 MHz and takes that capacitor's value from the current into the source on `top`. Coupling to the other plates, the rails and the top-plate switch therefore enters no value. The total is the sum of the nine capacitors and the dummy, and the figure is the largest of |512 C(k) / total - 2^k| over k = 8 to 0. The testbench prints every capacitor (cap8_ff to cap0_ff, capd_ff), each error, the total and the mean unit. No mismatch sample is run.
+
+You can run the whole configuration or the testbench alone with:
+
+```
+signoff run signoff/sar_cdac.toml
+signoff sim signoff/sar_cdac.toml cdac_ac --corner ff_hot
+signoff extract signoff/sar_cdac.toml sar_cdac
+```
+
+The last one writes `build/extracted/sar_cdac.spice`.
+
+The planted fault `tests/faults/cdac_unit_wiring.patch` wires the top unit of column 18 (capacitor 7) to the bottom plate of its east neighbour (capacitor 8). LVS must then find 127 and 257 units.
+
+## Results
+
+Extracted layout, `signoff run signoff/sar_cdac.toml` of 2026-12-25, which ended in SIGNOFF PASS. DRC found no violation, LVS matched 552 devices and 55 ports after merging, and the extraction holds 1118 fF of wiring. The fault was caught by lvs (area 1028 um2 against 1024 um2 for capacitor 8, 508 um2 against 512 um2 for capacitor 7).
+
+| Corner | cap8_ff | cap7_ff | cap6_ff | cap5_ff | cap4_ff | cap3_ff | cap2_ff | cap1_ff | cap0_ff | capd_ff | unit_ff | ratio_error_lsb |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2578.17 | 1289.92 | 644.961 | 322.481 | 160.418 | 80.143 | 40.0922 | 20.052 | 10.0326 | 10.143 | 10.0711 | 0.081 |
+| ss_cold | 3088.70 | 1545.18 | 772.593 | 386.297 | 192.326 | 96.097 | 48.0693 | 24.0405 | 12.0268 | 12.1372 | 12.0654 | 0.067 |
+| ff_hot | 2135.80 | 1068.73 | 534.368 | 267.184 | 132.770 | 66.3189 | 33.1802 | 16.596 | 8.30457 | 8.41497 | 8.3431 | 0.097 |
+
+The row is met at every corner, with 2.5 % of margin at ff_hot, where the MIM capacitance is lowest and the wiring weighs most. At ff_hot the largest errors are capacitor 7 (0.097 LSB) and capacitor 4 (0.086 LSB). The per-unit values show where they come from. Capacitors 7, 6 and 5 have 8.349 fF per unit, capacitor 8 has 8.343 fF, and the units of the two centre columns have 8.29 fF to 8.30 fF. A deficit of about 0.1 fF on each unit of column 31 and of the left centre column would explain most of both errors. Those are the only columns whose bottom-plate tabs, which all face east, do not face a neighbour's top plate, because the ring and the channel lie there. The dummy has 8.415 fF, which enters the figure only through the total.
+
+Note that the extracted unit is 0.83 fF larger than the kit's MIM alone at both tt and ff_hot (cdac_ac on the schematic gives 9.245 fF and 7.517 fF per unit, same day). This wiring between each bottom plate and the top-plate metal around it grows with the units, so it hardly moves the ratios, but it does not follow the MIM corner.
+
+## Run times
+
+Measured with `/usr/bin/time` on 2026-12-25 on this machine, with other helpers' simulations running alongside.
+
+| Command | Wall | CPU |
+|---|---|---|
+| `make layout` (Magic) | 1.0 s | 0.9 s |
+| `signoff extract signoff/sar_cdac.toml sar_cdac` | 2.1 s | 2.4 s |
+| `signoff run signoff/sar_cdac.toml` | 8.6 s | 13.9 s |
+
+## Use in the converter
+
+The extracted cell was run in the converter's vcm_step testbench at tt on 2026-12-25 through a private copy of the models configuration that gives sar_cdac its layout and parasitics "c". vcm_step gave error_mv = 0.589 mV (0.475 mV on the schematic in the same session) and startup_ns = 924 ns (923 ns on the schematic), in 37 s of CPU. The extracted netlist has no inner nets (55 nets, all of them ports), 332 wiring capacitors down to 1 aF, 512 working MIM units and the 100 ring units with both plates on vss. ngspice runs it without warnings, although each ring unit still adds its kit subcircuit with two resistors.
