@@ -222,6 +222,16 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 rect m4 [expr {[column_x 0] - 0.5}] [expr {$bus_y - 1}] [expr {$spine_x + 0.75}] [expr {$bus_y + 1}]
 
+# shield each bottom-plate tab from the next column's top plate
+# A tab couples about 0.1 fF to a neighbouring top plate, which the units beside the ring and the channel lack.
+# Grounded met4 strips between the columns give every unit the same surroundings.
+set shield_x [expr {$s / 2 + 2.1}]
+for {set column -1} {$column < $columns} {incr column} {
+    set x [expr {[column_x $column] + $shield_x}]
+    rect m4 $x [expr {[row_y -1] - 0.3}] [expr {$x + 0.3}] [expr {[row_y [expr {$rows - 1}]] + $s / 2 + 1}]
+    rect m4 [expr {[column_x $column] + $tab_hi - 0.2}] [expr {[row_y -1] - 0.3}] [expr {$x + 0.3}] [expr {[row_y -1] + 0.3}]
+}
+
 # route bottom plates of the whole columns
 # Each column is joined on met3 beside the strap and leaves south on met2 under the ring.
 set tracks {}

@@ -38,7 +38,7 @@ Every length is 0.15 um, and every finger is at most 2 um wide.
 
 The array is 32 columns by 16 rows of units, surrounded by a ring of 100 dummy units. Every ring unit has its plates shorted, and the ring is tied to vss on met3, so LVS drops it. Columns away from the centre each hold a single capacitor. Counted outward from the centre, they hold capacitors 8, 7, 8, 6, 8, 7, 8, 5 and then the same sequence again, mirrored on the two sides. The two centre columns hold capacitors 4, 3 and 2 in rows mirrored about the middle, and the middle four units hold capacitor 1 on one diagonal and capacitor 0 and the dummy on the other. Every capacitor's units are therefore placed symmetrically about the centre of the array in x and in y, and the single units of capacitor 0 and the dummy sit beside it.
 
-The top plates are joined on met4. One strap runs over each column into a bus in the widened gap under the north ring row, and a spine east of the ring takes `top` down to the top-plate switch. The bottom plates stay on met3 and met2 below that. A whole column is joined on met3 beside its strap and leaves south on met2 under the ring. The centre units reach their own met2 tracks through met3 stubs into a channel between the two centre columns. Every bottom-plate net then runs on a met3 bus under the array to its driver group. The drivers stand in four rows south of the array (VREF pfets, ground nfets, VCM nfets and VCM pfets), one group for each capacitor from 8 on the west to 0, then the dummy switch and the top-plate switch under the spine.
+The top plates are joined on met4. One strap runs over each column into a bus in the widened gap under the north ring row, and a spine east of the ring takes `top` down to the top-plate switch. The bottom plates stay on met3 and met2 below that. Each unit's bottom-plate contact tab faces east, and a grounded met4 strip runs between every tab and the next column's top plate, so that every unit sees the same surroundings, including those beside the ring and the central channel. A whole column is joined on met3 beside its strap and leaves south on met2 under the ring. The centre units reach their own met2 tracks through met3 stubs into a channel between the two centre columns. Every bottom-plate net then runs on a met3 bus under the array to its driver group. The drivers stand in four rows south of the array (VREF pfets, ground nfets, VCM nfets and VCM pfets), one group for each capacitor from 8 on the west to 0, then the dummy switch and the top-plate switch under the spine.
 
 The whole cell measures 184.0 um x 103.7 um (19083 um2, from LVS). The script `layout/sar_cdac.tcl` draws it in Magic from the kit's own device procedures and writes a flat GDS. The unit side is the parameter `unit_side`, and the number of units of each capacitor is one line of the script, as it is in `make_sar_cdac.py`. A capacitor given fewer units than its columns hold leaves the spare positions as shorted dummies.
 
@@ -75,17 +75,19 @@ The planted fault `tests/faults/cdac_unit_wiring.patch` wires the top unit of co
 
 ## Results
 
-Extracted layout, `signoff run signoff/sar_cdac.toml` of 2026-12-25, which ended in SIGNOFF PASS. DRC found no violation, LVS matched 552 devices and 55 ports after merging, and the extraction holds 1118 fF of wiring. The fault was caught by lvs (area 1028 um2 against 1024 um2 for capacitor 8, 508 um2 against 512 um2 for capacitor 7).
+Extracted layout, `signoff run signoff/sar_cdac.toml` of 2026-12-25, which ended in SIGNOFF PASS. DRC found no violation, LVS matched 552 devices and 55 ports after merging, and the extraction holds 1340 fF of wiring. The fault was caught by lvs (area 1028 um2 against 1024 um2 for capacitor 8, 508 um2 against 512 um2 for capacitor 7).
 
 | Corner | cap8_ff | cap7_ff | cap6_ff | cap5_ff | cap4_ff | cap3_ff | cap2_ff | cap1_ff | cap0_ff | capd_ff | unit_ff | ratio_error_lsb |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2578.17 | 1289.92 | 644.961 | 322.481 | 160.418 | 80.143 | 40.0922 | 20.052 | 10.0326 | 10.143 | 10.0711 | 0.081 |
-| ss_cold | 3088.70 | 1545.18 | 772.593 | 386.297 | 192.326 | 96.097 | 48.0693 | 24.0405 | 12.0268 | 12.1372 | 12.0654 | 0.067 |
-| ff_hot | 2135.80 | 1068.73 | 534.368 | 267.184 | 132.770 | 66.3189 | 33.1802 | 16.596 | 8.30457 | 8.41497 | 8.3431 | 0.097 |
+| tt | 2553.43 | 1276.74 | 638.370 | 319.185 | 159.390 | 79.6188 | 39.8192 | 19.9073 | 9.9692 | 10.0411 | 9.97358 | 0.020 |
+| ss_cold | 3063.96 | 1532.00 | 766.002 | 383.001 | 191.298 | 95.5728 | 47.7962 | 23.8958 | 11.9635 | 12.0353 | 11.9678 | 0.017 |
+| ff_hot | 2111.06 | 1055.55 | 527.777 | 263.888 | 131.741 | 65.7947 | 32.9071 | 16.4513 | 8.24118 | 8.31304 | 8.24555 | 0.024 |
 
-The row is met at every corner, with 2.5 % of margin at ff_hot, where the MIM capacitance is lowest and the wiring weighs most. At ff_hot the largest errors are capacitor 7 (0.097 LSB) and capacitor 4 (0.086 LSB). The per-unit values show where they come from. Capacitors 7, 6 and 5 have 8.349 fF per unit, capacitor 8 has 8.343 fF, and the units of the two centre columns have 8.29 fF to 8.30 fF. A deficit of about 0.1 fF on each unit of column 31 and of the left centre column would explain most of both errors. Those are the only columns whose bottom-plate tabs, which all face east, do not face a neighbour's top plate, because the ring and the channel lie there. The dummy has 8.415 fF, which enters the figure only through the total.
+The row is met at every corner. The worst case is ff_hot, where the MIM capacitance is lowest and the wiring weighs most, and there capacitor 8 (0.024 LSB) and capacitor 4 (0.023 LSB) deviate most. The units of the two centre columns remain 0.01 fF to 0.02 fF below those of the whole columns. Before the grounded met4 strips were added the same run gave 0.097 LSB at ff_hot (design note 'CDAC ratio margin at ff_hot').
 
-Note that the extracted unit is 0.83 fF larger than the kit's MIM alone at both tt and ff_hot (cdac_ac on the schematic gives 9.245 fF and 7.517 fF per unit, same day). This wiring between each bottom plate and the top-plate metal around it grows with the units, so it hardly moves the ratios, but it does not follow the MIM corner.
+The strips add about 117 fF from `top` to vss (177 fF in all against 60 fF before). The input and every DAC step are attenuated on `top` by the same factor, so the codes do not move, and the comparator sees about 2 % less signal.
+
+Note that the extracted unit is 0.73 fF larger than the kit's MIM alone at both tt and ff_hot (cdac_ac on the schematic gives 9.245 fF and 7.517 fF per unit, same day). This wiring between each bottom plate and the top-plate metal around it grows with the units, so it hardly moves the ratios, but it does not follow the MIM corner.
 
 ## Run times
 
@@ -93,10 +95,10 @@ Measured with `/usr/bin/time` on 2026-12-25 on this machine, with other helpers'
 
 | Command | Wall | CPU |
 |---|---|---|
-| `make layout` (Magic) | 1.0 s | 0.9 s |
-| `signoff extract signoff/sar_cdac.toml sar_cdac` | 2.1 s | 2.4 s |
-| `signoff run signoff/sar_cdac.toml` | 8.6 s | 13.9 s |
+| `make layout` (Magic) | 1.2 s | 1.2 s |
+| `signoff extract signoff/sar_cdac.toml sar_cdac` | 2.0 s | 2.3 s |
+| `signoff run signoff/sar_cdac.toml` | 7.7 s | 12.4 s |
 
 ## Use in the converter
 
-The extracted cell was run in the converter's vcm_step testbench at tt on 2026-12-25 through a private copy of the models configuration that gives sar_cdac its layout and parasitics "c". vcm_step gave error_mv = 0.589 mV (0.475 mV on the schematic in the same session) and startup_ns = 924 ns (923 ns on the schematic), in 37 s of CPU. The extracted netlist has no inner nets (55 nets, all of them ports), 332 wiring capacitors down to 1 aF, 512 working MIM units and the 100 ring units with both plates on vss. ngspice runs it without warnings, although each ring unit still adds its kit subcircuit with two resistors.
+The extracted cell was run in the converter's vcm_step testbench at tt on 2026-12-25 through a private copy of the models configuration that gives sar_cdac its layout and parasitics "c". vcm_step gave error_mv = 0.562 mV (0.475 mV on the schematic in the same session) and startup_ns = 925 ns (923 ns on the schematic), in 40 s of CPU. The extracted netlist has no inner nets (55 nets, all of them ports) and 332 wiring capacitors, 93 of them under 10 aF and the smallest 1 aF. It holds the 512 working MIM units and also the 100 ring units with both plates on vss. ngspice runs it without warnings, although each ring unit still adds its kit subcircuit with two resistors.
