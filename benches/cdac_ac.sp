@@ -26,6 +26,8 @@ Xdut top bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + 0 vdd 0 vdd vref vcm vdd 0 sar_cdac
 
+.save i(vtop)
+
 .control
 * measure each capacitor into the top plate
 * Only the current that reaches the top plate's source counts, so coupling to the other plates,
