@@ -101,4 +101,13 @@ Measured with `/usr/bin/time` on 2026-12-25 on this machine, with other helpers'
 
 ## Use in the converter
 
-The extracted cell was run in the converter's vcm_step testbench at tt on 2026-12-25 through a private copy of the models configuration that gives sar_cdac its layout and parasitics "c". vcm_step gave error_mv = 0.562 mV (0.475 mV on the schematic in the same session) and startup_ns = 925 ns (923 ns on the schematic), in 40 s of CPU. The extracted netlist has no inner nets (55 nets, all of them ports) and 332 wiring capacitors, 93 of them under 10 aF and the smallest 1 aF. It holds the 512 working MIM units and also the 100 ring units with both plates on vss. ngspice runs it without warnings, although each ring unit still adds its kit subcircuit with two resistors.
+The extracted cell was run in four of the converter's block testbenches at tt on 2026-12-25, through a private copy of the models configuration that gives sar_cdac its layout and parasitics "c". Only vcm_step was also run on the schematic in the same session, and its schematic figures are in parentheses.
+
+| Testbench | Figure | Extracted | CPU |
+|---|---|---|---|
+| vcm_step | error_mv, startup_ns | 0.562 mV (0.475 mV on the schematic), 925 ns (923 ns) | 40 s |
+| vcm_loop | phase_margin_deg | 66.2 deg, one unity-gain crossing | 7 s |
+| bootstrap | track_error_mv, array_tau_ns, stress_v | 0.00003 mV, 1.43 ns, 1.843 V | 12 s |
+| comparator | decision_ns, ready_lead_ns | 1.00 ns, 0.85 ns | 18 s |
+
+The extracted netlist has no inner nets (55 nets, all of them ports) and 332 wiring capacitors, 93 of them under 10 aF and the smallest 1 aF. It holds the 512 working MIM units and also the 100 ring units with both plates on vss. ngspice runs it without warnings, although each ring unit still adds its kit subcircuit with two resistors.
