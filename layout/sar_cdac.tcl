@@ -158,6 +158,21 @@ foreach net $nets {
 }
 puts "assigned [array size net_at] positions"
 
+# report each capacitor's centroid against the centre, in unit pitches
+foreach net $nets {
+    set count 0
+    set dx 0.0
+    set dy 0.0
+    foreach {position owner} [array get net_at] {
+        if {$owner ne $net} continue
+        lassign $position column row
+        incr count
+        set dx [expr {$dx + $column - ($columns - 1) / 2.0}]
+        set dy [expr {$dy + $row - ($rows - 1) / 2.0}]
+    }
+    puts [format "capacitor %s: size %d, centroid %+.2f %+.2f" $net $count [expr {$dx / $count}] [expr {$dy / $count}]]
+}
+
 # draw the unit
 load sar_cdac_unit
 snap internal

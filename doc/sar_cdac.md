@@ -40,7 +40,7 @@ The array is 32 columns by 16 rows of units, surrounded by a ring of 100 dummy u
 
 The top plates are joined on met4. One strap runs over each column into a bus in the widened gap under the north ring row, and a spine east of the ring takes `top` down to the top-plate switch. The bottom plates stay on met3 and met2 below that. Each unit's bottom-plate contact tab faces east, and a grounded met4 strip runs between every tab and the next column's top plate, so that every unit sees the same surroundings, including those beside the ring and the central channel. A whole column is joined on met3 beside its strap and leaves south on met2 under the ring. The centre units reach their own met2 tracks through met3 stubs into a channel between the two centre columns. Every bottom-plate net then runs on a met3 bus under the array to its driver group. The drivers stand in four rows south of the array (VREF pfets, ground nfets, VCM nfets and VCM pfets), one group for each capacitor from 8 on the west to 0, then the dummy switch and the top-plate switch under the spine.
 
-The whole cell measures 184.0 um x 103.7 um (19083 um2, from LVS). The script `layout/sar_cdac.tcl` draws it in Magic from the kit's own device procedures and writes a flat GDS. The unit side is the parameter `unit_side`, and the number of units of each capacitor is one line of the script, as it is in `make_sar_cdac.py`. A capacitor given fewer units than its columns hold leaves the spare positions as shorted dummies.
+The whole cell measures 184.0 um x 103.7 um (19083 um2, from LVS). The script `layout/sar_cdac.tcl` draws it in Magic from the kit's own device procedures and writes a flat GDS. The unit side is the parameter `unit_side`, and the number of units of each capacitor is one line of the script, as it is in `make_sar_cdac.py`. A capacitor given fewer units than its columns hold leaves the spare positions as shorted dummies. While it runs, the script prints the size of each capacitor and its centroid against the centre of the array in unit pitches. The centroid is zero in x and y for capacitors 8 to 1, and half a pitch off in each direction for capacitor 0 and the dummy.
 
 You can draw the cell and its plot with:
 
