@@ -96,12 +96,12 @@ Measured with `/usr/bin/time` on 2026-12-25 on this machine, with other helpers'
 | Command | Wall | CPU |
 |---|---|---|
 | `make layout` (Magic) | 1.2 s | 1.2 s |
-| `signoff extract signoff/sar_cdac.toml sar_cdac` | 2.0 s | 2.3 s |
-| `signoff run signoff/sar_cdac.toml` | 7.7 s | 12.4 s |
+| `signoff extract signoff/sar_cdac.toml sar_cdac` | 1.7 s | 2.2 s |
+| `signoff run signoff/sar_cdac.toml` | 8.8 s | 13.6 s |
 
 ## Use in the converter
 
-The extracted cell was run in four of the converter's block testbenches at tt on 2026-12-25, through a private copy of the models configuration that gives sar_cdac its layout and parasitics "c". Only vcm_step was also run on the schematic in the same session, and its schematic figures are in parentheses.
+The extracted cell was run in the converter's convert_dc testbench and in four block testbenches at tt on 2026-12-25, through a private copy of the models configuration that gives sar_cdac its layout and parasitics "c". Only vcm_step was also run on the schematic in the same session, and its schematic figures are in parentheses.
 
 | Testbench | Figure | Extracted | CPU |
 |---|---|---|---|
@@ -109,5 +109,8 @@ The extracted cell was run in four of the converter's block testbenches at tt on
 | vcm_loop | phase_margin_deg | 66.2 deg, one unity-gain crossing | 7 s |
 | bootstrap | track_error_mv, array_tau_ns, stress_v | 0.00003 mV, 1.43 ns, 1.843 V | 12 s |
 | comparator | decision_ns, ready_lead_ns | 1.00 ns, 0.85 ns | 18 s |
+| convert_dc | dc_error_lsb, stress_v | 1.20 LSB (limit 2 LSB), 2.102 V | 11.2 min |
+
+convert_dc gave 512 for both the warm-up and the zero-input code. Its stress_v is over 1.98 V as it is on the schematic (2.097 V at tt in the README), which is a matter of the bootstrap's hold and stays open under gate_stress.
 
 The extracted netlist has no inner nets (55 nets, all of them ports) and 332 wiring capacitors, 93 of them under 10 aF and the smallest 1 aF. It holds the 512 working MIM units and also the 100 ring units with both plates on vss. ngspice runs it without warnings, although each ring unit still adds its kit subcircuit with two resistors.
