@@ -111,6 +111,6 @@ The extracted cell was run in the converter's convert_dc testbench and in four b
 | comparator | decision_ns, ready_lead_ns | 1.00 ns, 0.85 ns | 18 s |
 | convert_dc | dc_error_lsb, stress_v | 1.20 LSB (limit 2 LSB), 2.102 V | 11.2 min |
 
-convert_dc gave 512 for both the warm-up and the zero-input code. Its stress_v is over 1.98 V as it is on the schematic (2.097 V at tt in the README), which is a matter of the bootstrap's hold and stays open under gate_stress.
+convert_dc gave 512 for both the warm-up and the zero-input code. Its stress_v is over 1.98 V as it is on the schematic (2.097 V at tt in the results of the project overview 'SAR ADC'), which is a matter of the bootstrap's hold and stays open under gate_stress.
 
 The extracted netlist has no inner nets (55 nets, all of them ports) and 332 wiring capacitors, 93 of them under 10 aF and the smallest 1 aF. It holds the 512 working MIM units and also the 100 ring units with both plates on vss. ngspice runs it without warnings, although each ring unit still adds its kit subcircuit with two resistors.
