@@ -46,6 +46,7 @@ xcdac top array8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd 0 0 0 0 0 0 0 0 0 
 .save v(vin) v(top) v(sample) v(boost) v(vdd_boot) i(vcell) i(vsense8)
 + v(bot8) v(bot7) v(bot6) v(bot5) v(bot4) v(bot3) v(bot2) v(bot1) v(bot0) v(botd)
 + v(xboot.gate) v(xboot.ctop) v(xboot.cbot) v(xboot.pg) v(xboot.off_mid) v(xboot.sample_b) v(xboot.boost_b)
++ v(xboot.boosting) v(xboot.hold_mid) v(xboot.clear_low)
 
 * use gear integration, because trapezoidal ringing on the kit buffer edges
 * reads as up to 0.2 V of false oxide stress at ff_hot
@@ -186,6 +187,34 @@ foreach node sample boost xboot.sample_b xboot.boost_b vdd_boot
 end
 let stress_v = stress
 
+* find the same for the pairs of the reset latch not listed above
+let latch_stress = 0
+foreach node xboot.boost_b xboot.hold_mid vin xboot.cbot vdd_boot
+  let peak = vecmax(abs(v(xboot.boosting) - v($node)))
+  if peak gt latch_stress
+    let latch_stress = peak
+  end
+end
+foreach node xboot.hold_mid xboot.clear_low
+  let peak = vecmax(abs(v(boost) - v($node)))
+  if peak gt latch_stress
+    let latch_stress = peak
+  end
+end
+foreach node xboot.boost_b xboot.clear_low
+  let peak = vecmax(abs(v(sample) - v($node)))
+  if peak gt latch_stress
+    let latch_stress = peak
+  end
+end
+foreach node xboot.boosting
+  let peak = vecmax(abs(v($node)))
+  if peak gt latch_stress
+    let latch_stress = peak
+  end
+end
+let latch_stress_v = latch_stress
+
 * average the supply power over the three conversions
 echo "measuring power"
 let supply_power = v(vdd_boot)*i(vcell)
@@ -199,6 +228,7 @@ echo "array_tau_ns = $&array_tau_ns"
 echo "capacitance8_pf = $&capacitance8_pf"
 echo "gate_drive_v = $&gate_drive_v"
 echo "stress_v = $&stress_v"
+echo "latch_stress_v = $&latch_stress_v"
 echo "bootstrap_uw = $&bootstrap_uw"
 
 * stop before batch mode runs the deck again

@@ -32,18 +32,54 @@ C {devices/lab_pin.sym} 20 -120 0 0 {name=l21 lab=sample_b}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l22 lab=sample}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l23 lab=vdd}
 T {Twice the nfet, same edges} 40 -170 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MBN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l24 lab=boost_b}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l25 lab=vss}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l26 lab=boost}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l27 lab=vss}
-T {Drives the cbot reset and the input pair} 340 -20 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MBP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -180 0 0 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 320 -120 0 0 {name=l29 lab=boost_b}
-C {devices/lab_pin.sym} 280 -150 0 0 {name=l30 lab=boost}
-C {devices/lab_pin.sym} 320 -150 0 0 {name=l31 lab=vdd}
-T {Twice the nfet, same edges} 340 -170 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MLS L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -180 0 0 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} 320 -120 0 0 {name=l201 lab=boost_b}
+C {devices/lab_pin.sym} 280 -150 0 0 {name=l202 lab=sample}
+C {devices/lab_pin.sym} 320 -150 0 0 {name=l203 lab=vdd}
+T {Turns MRST on as fast as MOFFL pulls the gate down} 340 -170 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -450 0 0 {name=MLK L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -480 0 0 {name=l204 lab=vdd}
+C {devices/lab_pin.sym} 320 -420 0 0 {name=l205 lab=hold_mid}
+C {devices/lab_pin.sym} 280 -450 0 0 {name=l206 lab=boosting}
+C {devices/lab_pin.sym} 320 -450 0 0 {name=l207 lab=vdd}
+T {Holds MRST on through the track start} 340 -470 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MLB L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=l208 lab=hold_mid}
+C {devices/lab_pin.sym} 320 -270 0 0 {name=l209 lab=boost_b}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l210 lab=boost}
+C {devices/lab_pin.sym} 320 -300 0 0 {name=l211 lab=vdd}
+T {Same as MLK, opens as boost rises} 340 -320 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MLC L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l212 lab=boost_b}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l213 lab=clear_low}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l214 lab=boost}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l215 lab=vss}
+T {Ends the reset when boost rises} 340 -20 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 150 0 0 {name=MLN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 120 0 0 {name=l216 lab=clear_low}
+C {devices/lab_pin.sym} 320 180 0 0 {name=l217 lab=vss}
+C {devices/lab_pin.sym} 280 150 0 0 {name=l218 lab=sample}
+C {devices/lab_pin.sym} 320 150 0 0 {name=l219 lab=vss}
+T {Lets boost act only while sample is high} 340 130 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 150 0 0 {name=MKN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 120 0 0 {name=l220 lab=boost_b}
+C {devices/lab_pin.sym} 620 180 0 0 {name=l221 lab=vss}
+C {devices/lab_pin.sym} 580 150 0 0 {name=l222 lab=boosting}
+C {devices/lab_pin.sym} 620 150 0 0 {name=l223 lab=vss}
+T {Weak, holds the reset off from the boost fall to the sample fall, MLS overrides it} 640 130 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -450 0 0 {name=MQP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -480 0 0 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 620 -420 0 0 {name=l225 lab=boosting}
+C {devices/lab_pin.sym} 580 -450 0 0 {name=l226 lab=boost_b}
+C {devices/lab_pin.sym} 620 -450 0 0 {name=l227 lab=vdd}
+T {Twice the nfet, same edges} 640 -470 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=MQN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -330 0 0 {name=l228 lab=boosting}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=l229 lab=vss}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=l230 lab=boost_b}
+C {devices/lab_pin.sym} 620 -300 0 0 {name=l231 lab=vss}
+T {Drives MINN and the keepers} 640 -320 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -150 0 0 {name=CB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -180 0 0 {name=l32 lab=ctop}
 C {devices/lab_pin.sym} 700 -120 0 0 {name=l33 lab=cbot}
@@ -99,7 +135,7 @@ T {Gate off in about 1 ns, held low through the hold} 2140 -20 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 150 0 0 {name=MINN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 120 0 0 {name=l66 lab=vin}
 C {devices/lab_pin.sym} 2420 180 0 0 {name=l67 lab=cbot}
-C {devices/lab_pin.sym} 2380 150 0 0 {name=l68 lab=boost}
+C {devices/lab_pin.sym} 2380 150 0 0 {name=l68 lab=boosting}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l69 lab=vss}
 T {Low threshold, passes the lower half of vin} 2440 130 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -150 0 0 {name=MINP L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -19,11 +19,29 @@ While sample is low, MOFFH and MOFFL hold the gate at vss, MRST grounds the CB b
 
 When sample rises, MKICK pulls pg to cbot, MTOP turns on and CB shares its charge with the gate. The switches then conduct with an unboosted gate near vdd, and the plates start to move from VCM towards vin. cbot is still grounded because boost is low.
 
-When boost rises, MRST releases cbot and the low-threshold pair MINN and MINP connects it to vin. ctop and the gate rise by vin, and MFOL keeps pg at vin so that MTOP sees only the CB voltage. The gate then stays at about vin + 0.8 vdd until sample and boost fall together.
+When boost rises, MRST releases cbot and the low-threshold pair MINN and MINP connects it to vin. ctop and the gate rise by vin, and MFOL keeps pg at vin so that MTOP sees only the CB voltage. The gate then stays at about vin + 0.8 vdd until sample falls.
+
+When sample falls, MOFFL and MOFFH pull the gate down and MRST grounds cbot on the same edge. ctop drops with cbot, and MCHG recharges it to vdd during the hold.
 
 Note that the boost is applied only after the plates have had one cycle to approach vin. A plate parked at 0.6 V would otherwise see the full boosted gate (about 2.8 V at ff_hot with vin = 1.2 V).
 
 The switch bodies and the MFOL body are tied to cbot, which requires an isolated p-well in deep n-well. cbot is at vss while the gate is low or unboosted and equals vin while it is boosted, so no gate has more than the CB voltage against its body. With the bodies at vss the gate-to-body voltage would reach vin + 0.8 vdd, about 2.8 V at ff_hot. The well junction capacitance is not yet in the schematic and must be added from layout.
+
+### Reset latch
+
+MRST and MINP are driven by a latch output (boost_b), and MINN by its inverse (boosting). boost_b falls only while boost and sample are both high (MLC and MLN in series) and rises only when sample falls (MLS). MLK and MLB hold it high through the track start, and the weak MKN holds it low from the end of boost to the end of sample.
+
+| sample | boost | boost_b | cbot |
+|---|---|---|---|
+| Low | Low | High | vss |
+| High, track start | Low | High, held by MLK and MLB | vss |
+| High | High | Low | vin |
+| High, end of track | Low | Low, held by MKN | vin, through MINN and MINP |
+| Low | High | High | vss |
+
+The cbot reset therefore starts on the sample edge that pulls the gate down, whichever of boost and sample falls first. In the top level boost_switch falls about 80 ps before sample_switch.
+
+You must keep the reset in step with the gate pulldown. If cbot is grounded under a boosted gate, the switch oxide sees vin + 0.8 vdd. If the gate falls while cbot stays at vin, ctop stays boosted and MCHG, MPU and MTOP see the same voltage. MLS is sized for that balance (design note 'Body reset ahead of the gate pulldown at the hold').
 
 ## Sizes
 
@@ -32,6 +50,11 @@ The switch bodies and the MFOL body are tied to cbot, which requires an isolated
 | MS8 to MS0, MSd | 24, 12, 6, 3, 1.5, 0.75, then 0.42 | Width follows the group, 0.42 um floor, fingers of 2 um at most |
 | CB | 16 x 16 | About six times the gate load |
 | MRST | 6 | Holds cbot near ground while CB shares its charge |
+| MLS | 1 | Turns MRST on while MOFFL pulls the gate down, 0.42 um lags it |
+| MLK, MLB | 1 each | Hold boost_b high against the cbot kick at the track start |
+| MLC, MLN | 1 each | Pull boost_b low as boost rises |
+| MKN | 0.42, length 0.5 | Weak, so MLS overrides it |
+| MQP, MQN | 1 and 0.5 | Drive MINN |
 | MTOP | 1 | Slow charge sharing, which limits the cbot dip |
 | MKICK | 0.42, length 0.5 | Slow pg fall for the same reason |
 | MOFFH, MOFFL | 2 each | Gate off in about 1 ns, MOFFH keeps MOFFL within vdd |
@@ -57,18 +80,21 @@ signoff sim signoff/sar_adc.toml bootstrap --corner tt --out build/signoff/sar_b
 | capacitance8_pf | Capacitor 8 from its charge over the first track |
 | gate_drive_v | Smallest gate-to-vin voltage at the end of the track |
 | stress_v | Largest gate-to-source, gate-to-drain or gate-to-body voltage of any MOSFET in the cell |
+| latch_stress_v | The same for the pairs of the reset latch that stress_v does not list |
 | bootstrap_uw | Average power of the cell from vdd |
 
-The inverters and MOFFH are included in stress_v. The kit buffers that drive the cell are not.
+The sample inverter and MOFFH are included in stress_v. The kit buffers that drive the cell are not, but their overshoot on sample and boost is, because it lands on gates of the cell.
 
 ## Results
 
-Schematic, bootstrap testbench, one `signoff sim` run per corner on 2026-12-24, about 30 s of CPU each. They predate the widening of the CDAC's VREF switches by a quarter on 2026-12-25, which these benches load; the CI run of that day gives the current figures.
+Schematic, bootstrap testbench, one `signoff sim` run per corner on 2026-12-25, about 10 s of CPU each.
 
-| Corner | track_error_mv | tau_ns | array_tau_ns | gate_drive_v | stress_v | bootstrap_uw |
-|---|---|---|---|---|---|---|
-| tt | 0.00003 | 0.112 | 1.34 | 1.46 | 1.843 | 0.81 |
-| ss_cold | 0.00001 | 0.139 | 2.15 | 1.36 | 1.776 | 0.60 |
-| ff_hot | 0.0005 | 0.094 | 0.99 | 1.57 | 2.027 | 1.66 |
+| Corner | track_error_mv | tau_ns | array_tau_ns | gate_drive_v | stress_v | latch_stress_v | bootstrap_uw |
+|---|---|---|---|---|---|---|---|
+| tt | 0.00003 | 0.112 | 1.33 | 1.46 | 1.831 | 1.879 | 0.91 |
+| ss_cold | 0.00001 | 0.140 | 2.15 | 1.36 | 1.761 | 1.746 | 0.75 |
+| ff_hot | 0.0005 | 0.094 | 0.99 | 1.57 | 2.034 | 2.043 | 2.08 |
 
-stress_v at ff_hot is 47 mV over 1.98 V and stays open (design note 'Bootstrap oxide stress over 1.98 V at ff_hot'). The track error at ss_cold was 0.17 mV until the CDAC top-plate switch was widened (design note 'Bootstrap track error at ss_cold set by the CDAC top switch').
+At the crossing ff_hot_passives_high the same testbench gives stress_v = 2.034 V and latch_stress_v = 2.043 V, and at ss_hot_low array_tau_ns = 1.887, as before the reset latch. In convert_dc (schematic, 2026-12-25) the larger of the two cells reaches 1.870 V at tt, 1.826 V at ss_cold and 2.043 V at ff_hot, with dc_error_lsb at 1.003, 1.002 and 0.999.
+
+The figures at ff_hot are over 1.98 V and stay open (design note 'Bootstrap oxide stress over 1.98 V at ff_hot'). The track error at ss_cold was 0.17 mV until the CDAC top-plate switch was widened (design note 'Bootstrap track error at ss_cold set by the CDAC top switch').
