@@ -28,4 +28,16 @@ Every figure below is from the bootstrap testbench at ff_hot, schematic, 2026-12
 | 5 | Attempt 3 with a 0.42 um set pfet | 1.765 | 2.443 | The reset lagged the gate pulldown, so MKICK and MCHG saw the boosted ctop |
 | 6 | Latch with the set pfet at 1 um, the sample nfet under the boost nfet, and a held pull-up (delivered) | 1.763 | 2.056 | Hold order no longer matters |
 
-Attempt 6 puts its peak of 2.056 V on MINN's gate (boosting), in the runs with the boost ending early. With the edges of the testbench itself, the peak is 2.034 V, set by the sample inverter as before the change (note 'Bootstrap oxide stress over 1.98 V at ff_hot').
+Attempt 6 puts its peak of 2.056 V on MINN's gate (boosting), in the runs with the boost ending early. With the edges of the testbench itself, stress_v is 2.034 V as before the change, set by the sample inverter, and the new latch pairs reach 2.043 V (note 'Bootstrap oxide stress over 1.98 V at ff_hot').
+
+## Result
+
+convert_dc with attempt 6 (schematic, 2026-12-25) gives the following. The comparator input pair is listed for reference.
+
+| Corner | Bootstrap cells (V) | Comparator pair (V) | dc_error_lsb |
+|---|---|---|---|
+| tt | 1.870 | 1.763 | 1.003 |
+| ss_cold | 1.826 | 1.594 | 1.002 |
+| ff_hot | 2.043 | 2.014 | 0.999 |
+
+gate_stress is met at tt and ss_cold. At ff_hot both cells reach the same 2.043 V at the same point of a conversion (4.751 us and 5.251 us), whatever their inputs, so the peak is an edge at the rail and not the hold of this note.

@@ -1,23 +1,43 @@
 # Bootstrap oxide stress over 1.98 V at ff_hot
 
-stress_v is 2.027 V at ff_hot and stays unmet (bootstrap testbench, schematic, 2026-12-24, after the track-start change of the note 'Floating plates at the track start kick the boosted gate'). tt gives 1.843 V and ss_cold 1.776 V. The table below was read from the run before that change, when the figure was 2.032 V. The supply at ff_hot is itself 1.98 V, so every device that switches rail to rail sits at the limit, and any over- or undershoot of a few tens of millivolts on an edge exceeds it. The pairs that exceed 1.98 V are these:
+stress_v is 2.034 V and latch_stress_v 2.043 V at ff_hot, and both stay unmet (bootstrap testbench, schematic, 2026-12-25, with the reset latch of the note 'Body reset ahead of the gate pulldown at the hold'). tt gives 1.831 V and 1.879 V, ss_cold 1.761 V and 1.746 V. convert_dc at ff_hot gives 2.043 V for the cell (schematic, 2026-12-25).
 
-| Pair | Peak (V) | Cause |
+The supply at ff_hot is itself 1.98 V, so every device that switches rail to rail sits at the limit, and any over- or undershoot of a node beyond a rail exceeds it. The boosted path stays well inside the limit. The gate is at most 1.76 V above any plate and its body.
+
+## Sources
+
+A copy of the ff_hot deck run with a maximum step of 5 ps (9 min of CPU) separates three sources.
+
+| Source | Cell before the latch (V) | With the latch (V) |
 |---|---|---|
-| sample against sample_b | 2.032 | sample_b undershoots by 39 mV as sample rises |
-| boost_b against cbot | 2.025 | cbot dips to -0.04 V when the gate is pulled down |
-| vdd against gate | 2.020 | The gate dips to -0.04 V as sample rises |
-| sample against cbot | 2.006 | cbot dips at the start of charge sharing |
+| Kit clock buffer driving sample, kick at the start of its falling edge | 2.006 | 2.006 |
+| sample_b kicked above vdd by the sample inverter as sample rises | 2.036 | 2.033 |
+| off_mid and the gate kicked below ground as sample_b falls, against vdd | 2.022 | 2.021 |
+| boost_b kicked beyond a rail, or cbot below ground, at the boost and sample edges | 2.022 | 2.037 |
+| boosting (MINN and the keepers) kicked above vdd as boost_b rises at the hold | | 2.064 |
 
-The boosted path itself stays well inside the limit. The gate is at most 1.76 V above any plate and 1.83 V above its body.
+The first row is the testbench's own buffer, and the pair stays in the measure whatever device the cell hangs on sample. The kicks inside the cell are Miller coupling from an input edge into an output that is still held by a weakening device.
 
-Four attempts were recorded, all at ff_hot with gear integration:
+Part of the figure at the default step is integration error. At the default step sample_b reads -0.035 V just after it falls at 1020.49 ns, where the 5 ps run reads +0.001 V, and that point sets the 2.034 V of stress_v.
 
-| Attempt | Change | stress_v (V) |
-|---|---|---|
-| 1 | MRST 2 um, MTOP 2 um, minimum-length inverters | 2.11 |
-| 2 | MRST 6 um, MTOP 1 um, gate pulldown 2 um | 2.027 |
-| 3 | Attempt 2 with a 0.3 um or 0.5 um sample inverter, pulldown 2 um or 4 um | 2.13 to 2.35 |
-| 4 | Attempt 2 with the top plates closed before the plates leave VCM (top level and testbench) | 2.027 |
+## Attempts
 
-The delivered cell is attempt 2 with a long MKICK, driven in the order of attempt 4. After attempt 4 the largest pairs are sample against sample_b (2.027 V, the kit buffer's overshoot on the sample edge), boost_b against cbot and vin (2.026 V at the end of the track) and vdd against off_mid (2.025 V). Removing the remaining peaks needs the control edges inside the cell slowed without delaying the gate pulldown behind the cbot reset, for example a separate slow inverter for MRST only.
+Every figure is from the bootstrap testbench at ff_hot with gear integration, schematic. Attempts 1 to 4 were run on 2026-12-24 and the rest on 2026-12-25.
+
+| Attempt | Change | stress_v (V) | latch_stress_v (V) |
+|---|---|---|---|
+| 1 | MRST 2 um, MTOP 2 um, minimum-length inverters | 2.11 | |
+| 2 | MRST 6 um, MTOP 1 um, gate pulldown 2 um | 2.027 | |
+| 3 | Attempt 2 with a 0.3 um or 0.5 um sample inverter, pulldown 2 um or 4 um | 2.13 to 2.35 | |
+| 4 | Attempt 2 with the top plates closed before the plates leave VCM (top level and testbench) | 2.027, 2.034 after the CDAC VREF switches were widened | |
+| 5 | Reset latch, otherwise attempt 4 (delivered) | 2.034 | 2.043 |
+| 6 | Attempt 5 with MQP and MQN at 0.42 um | 2.034 | 2.060 |
+| 7 | Attempt 5 with MKN at 0.15 um length | 2.058 | 2.065 |
+| 8 | Attempt 5 with MOFFL at 4 um | 2.041 | 2.044 |
+| 9 | Attempt 5 with an 8 fF MIM capacitor on boosting | 2.034 | 2.039 |
+
+Attempts 6 and 7 weaken the hold of boosting or of boost_b, so the kicks grow. Attempt 7 also lets MKN fight MLS, and the reset then lags the gate pulldown. Attempt 8 slows sample_b but couples it harder into off_mid. Attempt 9 lowers the latch kick by 10 mV at the 5 ps step (2.054 V against 2.064 V over the first 200 ns) and was not taken, because it leaves the figure over the limit and costs a device and a rerun of every convert_dc corner.
+
+## Still open
+
+A kick can be made smaller but not zero, so the limit cannot be met at ff_hot with 1.8 V devices switching rail to rail at a 1.98 V supply. A thick-oxide device (sky130_fd_pr__nfet_g5v0d10v5 or pfet_g5v0d10v5) on the kicked nodes does not help either. The converter's stress measure checks every MOSFET of the cell against 1.98 V whatever its oxide, and the testbench keeps the buffer's own overshoot on sample among its pairs. Closing the row needs a rating for the kit buffers' edges at the rail or a measure that reads each device against its own rating.
