@@ -253,3 +253,6 @@ C {devices/lab_pin.sym} 2550 630 0 0 {name=l149 lab=vss}
 C {devices/capa.sym} 2700 600 0 0 {name=CW18 m=1 value=2f}
 C {devices/lab_pin.sym} 2700 570 0 0 {name=l150 lab=boost_b}
 C {devices/lab_pin.sym} 2700 630 0 0 {name=l151 lab=vss}
+C {devices/capa.sym} 2850 600 0 0 {name=CW19 m=1 value=1f}
+C {devices/lab_pin.sym} 2850 570 0 0 {name=l152 lab=boosting}
+C {devices/lab_pin.sym} 2850 630 0 0 {name=l153 lab=vss}
