@@ -31,13 +31,13 @@ The switch bodies and the MFOL body are tied to cbot, which requires an isolated
 
 MRST and MINP are driven by a latch output (boost_b), and MINN by its inverse (boosting). boost_b falls only while boost and sample are both high (MLC and MLN in series) and rises only when sample falls (MLS). MLK and MLB hold it high through the track start, and the weak MKN holds it low from the end of boost to the end of sample.
 
-| sample | boost | boost_b | cbot |
-|---|---|---|---|
-| Low | Low | High | vss |
-| High, track start | Low | High, held by MLK and MLB | vss |
-| High | High | Low | vin |
-| High, end of track | Low | Low, held by MKN | vin, through MINN and MINP |
-| Low | High | High | vss |
+| Phase | sample | boost | boost_b | cbot |
+|---|---|---|---|---|
+| Hold | Low | Low | High | vss |
+| Track start | High | Low | High, held by MLK and MLB | vss |
+| Boosted track | High | High | Low | vin |
+| Boost ended first | High | Low | Low, held by MKN | vin, through MINN and MINP |
+| Sample ended first | Low | High | High | vss |
 
 The cbot reset therefore starts on the sample edge that pulls the gate down, whichever of boost and sample falls first. In the top level boost_switch falls about 80 ps before sample_switch.
 
@@ -91,10 +91,10 @@ Schematic, bootstrap testbench, one `signoff sim` run per corner on 2026-12-25, 
 
 | Corner | track_error_mv | tau_ns | array_tau_ns | gate_drive_v | stress_v | latch_stress_v | bootstrap_uw |
 |---|---|---|---|---|---|---|---|
-| tt | 0.00003 | 0.112 | 1.33 | 1.46 | 1.831 | 1.879 | 0.91 |
-| ss_cold | 0.00001 | 0.140 | 2.15 | 1.36 | 1.761 | 1.746 | 0.75 |
-| ff_hot | 0.0005 | 0.094 | 0.99 | 1.57 | 2.034 | 2.043 | 2.08 |
+| tt | 0.00003 | 0.112 | 1.33 | 1.46 | 1.831 | 1.879 | 0.92 |
+| ss_cold | 0.00001 | 0.140 | 2.15 | 1.36 | 1.788 | 1.746 | 0.76 |
+| ff_hot | 0.0005 | 0.094 | 0.99 | 1.57 | 2.034 | 2.042 | 2.09 |
 
-At the crossing ff_hot_passives_high the same testbench gives stress_v = 2.034 V and latch_stress_v = 2.043 V, and at ss_hot_low array_tau_ns = 1.887, as before the reset latch. In convert_dc (schematic, 2026-12-25) the larger of the two cells reaches 1.870 V at tt, 1.826 V at ss_cold and 2.043 V at ff_hot, with dc_error_lsb at 1.003, 1.002 and 0.999.
+At the crossing ff_hot_passives_high the same testbench gives stress_v = 2.034 V and latch_stress_v = 2.042 V, and at ss_hot_low array_tau_ns = 1.887, as before the reset latch. In convert_dc (schematic, 2026-12-25) the larger of the two cells reaches 1.870 V at tt, 1.839 V at ss_cold and 2.043 V at ff_hot, with dc_error_lsb at 1.003, 1.004 and 0.996.
 
 The figures at ff_hot are over 1.98 V and stay open (design note 'Bootstrap oxide stress over 1.98 V at ff_hot'). The track error at ss_cold was 0.17 mV until the CDAC top-plate switch was widened (design note 'Bootstrap track error at ss_cold set by the CDAC top switch').

@@ -16,7 +16,7 @@ The orders were checked with hand-edited copies of the bootstrap testbench at ff
 
 ## Attempts
 
-Every figure below is from the bootstrap testbench at ff_hot, schematic, 2026-12-25. "Gate to cbot" is the largest gate-to-body voltage of the input switches over the three hold orders, and "stress" is the largest pair of the cell over the same runs.
+Attempt 0 is the earlier change in the top level, from convert_dc at tt. Every other figure is from the bootstrap testbench at ff_hot, schematic, 2026-12-25. "Gate to cbot" is the largest gate-to-body voltage of the input switches over the three hold orders, and "stress" is the largest pair of the cell over the same runs.
 
 | Attempt | Change | Gate to cbot (V) | Stress (V) | Result |
 |---|---|---|---|---|
@@ -32,12 +32,12 @@ Attempt 6 puts its peak of 2.056 V on MINN's gate (boosting), in the runs with t
 
 ## Result
 
-convert_dc with attempt 6 (schematic, 2026-12-25) gives the following. The comparator input pair is listed for reference.
+convert_dc with attempt 6 and a 1 fF wire estimate on boosting (schematic, 2026-12-25) gives the following. The comparator input pair is listed for reference.
 
 | Corner | Bootstrap cells (V) | Comparator pair (V) | dc_error_lsb |
 |---|---|---|---|
 | tt | 1.870 | 1.763 | 1.003 |
-| ss_cold | 1.826 | 1.594 | 1.002 |
-| ff_hot | 2.043 | 2.014 | 0.999 |
+| ss_cold | 1.839 | 1.594 | 1.004 |
+| ff_hot | 2.043 | 2.014 | 0.996 |
 
-gate_stress is met at tt and ss_cold. At ff_hot both cells reach the same 2.043 V at the same point of a conversion (4.751 us and 5.251 us), whatever their inputs, so the peak is an edge at the rail and not the hold of this note.
+Without the wire estimate the same runs gave 1.870 V, 1.826 V and 2.043 V. gate_stress is met at tt and ss_cold. At ff_hot both cells reach the same 2.043 V at the same point of a conversion (4.751 us and 5.251 us), whatever their inputs, so the peak is an edge at the rail and not the hold of this note. A copy of the ff_hot deck without the wire estimate, with the cell's nodes saved (schematic, 2026-12-25), puts the peak on boost_b, kicked to -0.063 V through MLC as boost_switch falls, against vdd on MINP and MQP. boost_switch itself reaches 2.040 V and sample_switch 2.018 V at the start of their falling edges, from the kit buffer and AND gate of the top level, and both land on gates of the cell with vss on the body.
