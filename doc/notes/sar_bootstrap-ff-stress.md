@@ -44,6 +44,8 @@ Attempts 6 and 7 weaken the hold of boosting or of boost_b, so the kicks grow. A
 
 convert_dc at ff_hot with attempt 5 peaks at 2.043 V on boost_b, kicked to -0.063 V through MLC as boost_switch falls, against vdd on MINP and MQP (a copy of the deck with the cell's nodes saved, schematic, 2026-12-25). The top-level kit cells that drive the cell set a floor of their own. boost_switch (buf_2) reaches 2.040 V and sample_switch (and2_2) 2.018 V at the start of their falling edges, and both drive gates with vss on the body.
 
+Two attempts on those drivers were run as convert_dc at ff_hot with the extracted CDAC and the comparator of that day (2026-12-25). With boost_switch on a buf_1 and sample_switch on an and2_1, the cells reached 2.032 V. With boost_switch on a dlygate4sd3_1, whose slow fall drags the latch, and sample_switch on an and2_1, they reached 2.094 V. Neither was taken, because neither meets the limit and the first changes the hold timing for 11 mV.
+
 ## Still open
 
-A kick can be made smaller but not zero, so the limit cannot be met at ff_hot with 1.8 V devices switching rail to rail at a 1.98 V supply. A thick-oxide device (sky130_fd_pr__nfet_g5v0d10v5 or pfet_g5v0d10v5) on the kicked nodes does not help either. The converter's stress measure checks every MOSFET of the cell against 1.98 V whatever its oxide, and the testbench keeps the buffer's own overshoot on sample among its pairs. Closing the row needs a rating for the kit buffers' edges at the rail or a measure that reads each device against its own rating.
+A kick can be made smaller but not zero, so with 1.8 V devices switching rail to rail at a 1.98 V supply every attempt so far leaves the figure between 2.03 V and 2.04 V at ff_hot. Thick-oxide devices on the kicked nodes would not lower it, because the converter's measure judges every MOSFET of the cell against 1.98 V and the kit buffers that drive the cell overshoot the rail themselves. gate_stress stays in the pending list at ff_hot with its best figure.
