@@ -29,31 +29,33 @@ C {devices/lab_pin.sym} 220 -670 0 0 {name=l16 lab=tail}
 C {devices/lab_pin.sym} 180 -700 0 0 {name=l17 lab=clk_b}
 C {devices/lab_pin.sym} 220 -730 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 220 -700 0 0 {name=l19 lab=vdd}
-T {First tail, small so the pair integrates with gain, 1.5 ns decision at ss_cold} 260 -660 0 0 0.2 0.2 {}
+T {First tail, small so the pair integrates with gain, 1.7 ns decision at ss_cold} 260 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -500 0 0 {name=M1 L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -470 0 0 {name=l20 lab=di_p}
 C {devices/lab_pin.sym} 80 -500 0 0 {name=l21 lab=inp}
 C {devices/lab_pin.sym} 120 -530 0 0 {name=l22 lab=tail}
-C {devices/lab_pin.sym} 120 -500 0 0 {name=l23 lab=vdd}
-T {LVT input, conducts at 0.6 V and ss_cold} 160 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 -500 0 0 {name=l23 lab=tail}
+T {LVT input, conducts at 0.6 V and ss_cold.
+The n-well is on the tail, not vdd. In reset the released tail
+follows a top plate at ground, and the rising tail lifts the
+plates before it nears vdd} 160 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -500 0 0 {name=M2 L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -470 0 0 {name=l24 lab=di_n}
 C {devices/lab_pin.sym} 380 -500 0 0 {name=l25 lab=inn}
 C {devices/lab_pin.sym} 420 -530 0 0 {name=l26 lab=tail}
-C {devices/lab_pin.sym} 420 -500 0 0 {name=l27 lab=vdd}
-T {32 um x 0.5 um per side, half the channel kick of 1 um} 460 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -1050 0 0 {name=MD1 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 120 -1020 0 0 {name=l1000 lab=clk_b}
-C {devices/lab_pin.sym} 80 -1050 0 0 {name=l1001 lab=inp}
-C {devices/lab_pin.sym} 120 -1080 0 0 {name=l1002 lab=clk_b}
-C {devices/lab_pin.sym} 120 -1050 0 0 {name=l1003 lab=vdd}
-T {Kick dummy, channel empties as the tail fills} 160 -1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -1050 0 0 {name=MD2 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 -1020 0 0 {name=l1010 lab=clk_b}
-C {devices/lab_pin.sym} 380 -1050 0 0 {name=l1011 lab=inn}
-C {devices/lab_pin.sym} 420 -1080 0 0 {name=l1012 lab=clk_b}
-C {devices/lab_pin.sym} 420 -1050 0 0 {name=l1013 lab=vdd}
-T {12 um x 0.5 um, cancels part of the kick} 460 -1010 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 -500 0 0 {name=l27 lab=tail}
+T {32 um x 0.5 um per side, half the channel kick of 1 um.
+Well on the tail as for M1} 460 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -1050 0 0 {name=XCK1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 100 -1080 0 0 {name=l1000 lab=inp}
+C {devices/lab_pin.sym} 100 -1020 0 0 {name=l1001 lab=clk_b}
+T {Kick cancel, 4 um x 4 um MIM, about 35 fF.
+clk_b falls as the tail rises and takes back part of the kick.
+An lvt dummy here pulled a plate at ground below it} 160 -1010 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -1050 0 0 {name=XCK2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -1080 0 0 {name=l1010 lab=inn}
+C {devices/lab_pin.sym} 400 -1020 0 0 {name=l1011 lab=clk_b}
+T {Kick cancel, as XCK1} 460 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=MR1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l28 lab=di_p}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l29 lab=clk_b}
@@ -186,4 +188,8 @@ C {devices/lab_pin.sym} 1500 230 0 0 {name=l113 lab=vss}
 C {devices/capa.sym} 1650 200 0 0 {name=CW13 m=1 value=3f}
 C {devices/lab_pin.sym} 1650 170 0 0 {name=l114 lab=outn}
 C {devices/lab_pin.sym} 1650 230 0 0 {name=l115 lab=vss}
+C {devices/capa.sym} 1800 200 0 0 {name=CW14 m=1 value=40f}
+C {devices/lab_pin.sym} 1800 170 0 0 {name=l116 lab=tail}
+C {devices/lab_pin.sym} 1800 230 0 0 {name=l117 lab=vss}
+T {Pair n-well to substrate} 1840 240 0 0 0.2 0.2 {}
 T {Wire estimates until layout} -300 120 0 0 0.2 0.2 {}
