@@ -49,7 +49,7 @@ Well on the tail as for M1} 460 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -1050 0 0 {name=XCK1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -1080 0 0 {name=l1000 lab=inp}
 C {devices/lab_pin.sym} 100 -1020 0 0 {name=l1001 lab=clk_b}
-T {Kick cancel, 4 um x 4 um MIM, about 35 fF.
+T {Kick cancel, 4 um x 4 um MIM, 34 fF at tt.
 clk_b falls as the tail rises and takes back part of the kick.
 An lvt dummy here pulled a plate at ground below it} 160 -1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -1050 0 0 {name=XCK2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
@@ -104,18 +104,20 @@ C {devices/lab_pin.sym} 1080 -400 0 0 {name=l57 lab=x_p}
 C {devices/lab_pin.sym} 1120 -370 0 0 {name=l58 lab=s_n}
 C {devices/lab_pin.sym} 1120 -400 0 0 {name=l59 lab=vss}
 T {Long latch nfet} 1160 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=MIN1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=MIN1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -280 0 0 {name=l60 lab=s_p}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l61 lab=di_n}
 C {devices/lab_pin.sym} 820 -220 0 0 {name=l62 lab=tail2}
 C {devices/lab_pin.sym} 820 -250 0 0 {name=l63 lab=vss}
-T {Second-stage input, area for offset} 860 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=MIN2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Second-stage input, 4 um for offset. With no body effect
+the pair gains less, and a 2 um device added 1.6 times
+its former share} 860 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -250 0 0 {name=MIN2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -280 0 0 {name=l64 lab=s_n}
 C {devices/lab_pin.sym} 1080 -250 0 0 {name=l65 lab=di_p}
 C {devices/lab_pin.sym} 1120 -220 0 0 {name=l66 lab=tail2}
 C {devices/lab_pin.sym} 1120 -250 0 0 {name=l67 lab=vss}
-T {Second-stage input, area for offset} 1160 -210 0 0 0.2 0.2 {}
+T {Second-stage input, as MIN1} 1160 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 950 -100 0 0 {name=MT2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -130 0 0 {name=l68 lab=tail2}
 C {devices/lab_pin.sym} 930 -100 0 0 {name=l69 lab=clk}

@@ -1,0 +1,67 @@
+# Double-tail comparator
+
+The comparator decides the sign of inp minus inn while clk is high and holds both outputs low while clk is low. The first stage is a pfet_01v8_lvt input pair that integrates its drains (di_p, di_n) up from ground through a small clocked tail. The second stage is a latch whose nfet inputs sit on di, so no current flows in the latch until the first stage has built up a difference. Inverters on the latch nodes give outputs that reset low, and the converter ORs them to make ready.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| inp | input | Positive input, topn in the converter |
+| inn | input | Negative input, topp in the converter |
+| clk | input | High to compare, low to reset |
+| outp | output | High when inp is above inn, low in reset |
+| outn | output | High when inn is above inp, low in reset |
+| vdd | supply | 1.62 V to 1.98 V |
+| vss | supply | Ground |
+
+## Operation
+
+In reset, clk_b (the output of MCKP and MCKN) is high. MT1 is off and the tail is released, MR1 and MR2 hold di_p and di_n at ground, and MP1 and MP2 precharge the latch nodes x_p and x_n to vdd, so outp and outn are low. The released tail discharges through the pair until it sits near the lower gate plus a threshold.
+
+When clk rises, clk_b falls and MT1 charges the tail. The pair charges di_p and di_n at rates set by the two gate voltages. Each di drives the second-stage input (MIN1, MIN2) of the opposite side, so the side with the faster di pulls its latch node down first. MT2 turns on with clk, and the cross-coupled pair MLN1, MLN2, MLP1 and MLP2 regenerates. outp rises when inp is above inn.
+
+The pair's n-well is tied to the tail rather than to vdd. In reset the tail follows the gates, so a top plate at ground never has vdd across the oxide. During a comparison the tail reaches vdd only after its rise has lifted the plates by about 40 mV, and after the first decision the lower plate only moves up. The rising tail kicks both top plates up. XCK1 and XCK2 couple the falling clk_b back into the inputs and cancel part of that kick, because a common kick on plates held by different drivers turns into a differential error.
+
+## Sizes
+
+| Device | Size (um) | Reason |
+|---|---|---|
+| M1, M2 | 32 / 0.5, pfet_01v8_lvt, 16 fingers | Offset budget, half the channel kick of L = 1 um |
+| XCK1, XCK2 | cap_mim_m3_1 4 x 4 | 34 fF of kick cancel at tt |
+| MT1 | 2 / 0.15 | Small tail, the pair integrates with gain |
+| MCKP, MCKN | 2 / 0.15, 1 / 0.15 | Clock inverter for MT1, MR1, MR2 and the kick cancel |
+| MR1, MR2 | 1 / 0.15 | Reset of di, little charge injection |
+| MIN1, MIN2 | 4 / 0.5 | Second-stage inputs, area for offset, because the pair has no body effect and gains less |
+| MLN1, MLN2 | 1 / 0.5 | Latch nfets, long for offset |
+| MLP1, MLP2, MP1, MP2 | 1 / 0.15 | Latch pull-ups and precharge |
+| MT2 | 2 / 0.15 | Latch tail |
+| MOP1, MOP2, MON1, MON2 | 2 / 0.15, 1 / 0.15 | Output inverters for the OR and the register |
+
+The wire loads CW0 to CW14 are estimates until the cell is drawn. CW14 (40 fF) stands for the pair's n-well to the substrate.
+
+## Testbenches
+
+The comparator testbench loads the inputs with both CDACs in their sampled state and the outputs with the kit OR, the two delay cells and the result register. It steps the input between -1.2 mV and +1.2 mV over three decisions. You can run it with:
+
+```
+signoff sim signoff/sar_adc.toml comparator --corner ss_cold
+```
+
+| Figure | Meaning |
+|---|---|
+| decision_ns | Clock edge to the output crossing vdd/2, worst of three decisions, at most 3 ns at ss_cold |
+| ready_lead_ns | Output crossing to ready crossing, at least 0.36 ns at ss_cold and ff_hot |
+| captured_ok | 1 when the register took each decision |
+| comparator_uw | Supply power at 20 M decisions per second |
+
+The gate oxide of the input pair is judged in convert_dc (stress_comparator in its log, part of stress_v). The results of 2026-12-25 on the schematic are these.
+
+| Corner | decision_ns | ready_lead_ns | comparator_uw | stress_comparator (convert_dc) |
+|---|---|---|---|---|
+| tt | 1.163 | 0.918 | 20.3 | 1.617 V |
+| ss_cold | 1.718 | 0.737 | 13.2 | SS_STRESS |
+| ff_hot | 0.981 | 0.641 | 30.9 | 1.715 V |
+
+The offset bench (the whole converter at zero input) gave 4.76 mV sigma over 8 mismatch samples at tt on the same day.
+
+`make build/crossings/comparator.log` runs the same testbench at the five crossing corners. The slowest decision is 1.672 ns (ss_hot_low) and the shortest lead 0.653 ns (ff_hot_passives_high).
