@@ -59,7 +59,7 @@ The gate oxide of the input pair is judged in convert_dc (stress_comparator in i
 | Corner | decision_ns | ready_lead_ns | comparator_uw | stress_comparator (convert_dc) |
 |---|---|---|---|---|
 | tt | 1.163 | 0.918 | 20.3 | 1.617 V |
-| ss_cold | 1.718 | 0.737 | 13.2 | SS_STRESS |
+| ss_cold | 1.718 | 0.737 | 13.2 | 1.495 V |
 | ff_hot | 0.981 | 0.641 | 30.9 | 1.715 V |
 
 The offset bench (the whole converter at zero input) gave 4.76 mV sigma over 8 mismatch samples at tt on the same day.

@@ -49,10 +49,10 @@ The signoff figures are from `signoff sim signoff/sar_adc.toml BENCH --corner CO
 |---|---|---|---|---|---|
 | convert_dc | ff_hot | stress_comparator | 2.006 V | 1.755 V | 1.715 V |
 | convert_dc | tt | stress_comparator | | 1.647 V | 1.617 V |
-| convert_dc | ss_cold | stress_comparator | | 1.506 V | SS_STRESS |
+| convert_dc | ss_cold | stress_comparator | | 1.506 V | 1.495 V |
 | convert_dc | ff_hot | dc_error_lsb | 1.21 LSB | 0.991 LSB | 0.991 LSB |
 | convert_dc | tt | dc_error_lsb | 0.99 LSB | 0.996 LSB | 0.996 LSB |
-| convert_dc | ss_cold | dc_error_lsb | 1.00 LSB | 0.991 LSB | SS_DC |
+| convert_dc | ss_cold | dc_error_lsb | 1.00 LSB | 0.991 LSB | 0.997 LSB |
 | offset | tt | offset_mv, sigma of 8 | 3.42 mV (CI) | 4.68 mV | 4.76 mV |
 | comparator | tt | decision_ns | 1.001 ns | 1.164 ns | 1.163 ns |
 | comparator | ss_cold | decision_ns | 1.387 ns | 1.689 ns | 1.718 ns |
@@ -61,6 +61,6 @@ The signoff figures are from `signoff sim signoff/sar_adc.toml BENCH --corner CO
 | comparator | ff_hot | ready_lead_ns | 0.612 ns | 0.679 ns | 0.641 ns |
 | comparator | tt | comparator_uw | 16.4 uW | 18.6 uW | 20.3 uW |
 
-The decision is slower because the tail now carries the well, and the comparator draws more because the tail swings further. stress_v itself is still set by the bootstrap (2.051 V at ff_hot and 2.092 V at tt in the same runs).
+The decision is slower because the tail now carries the well, and the comparator draws more because the tail swings further. stress_v itself is still set by the bootstrap (2.051 V at ff_hot, 2.092 V at tt and 1.998 V at ss_cold in the same runs).
 
 The offset bench did not resolve the gain of the 4 um inputs. Its offsets come in steps of one LSB (2.34 mV), and replacing the dummies by capacitors can shift the mismatch draws of every later device, so 3.42 mV and 4.7 mV need not be a like-for-like pair. Both runs stay below the 5 mV budget of the architecture, with little margin.
