@@ -16,11 +16,11 @@ The comparator decides the sign of inp minus inn while clk is high and holds bot
 
 ## Operation
 
-In reset, clk_b (the output of MCKP and MCKN) is high. MT1 is off and the tail is released, MR1 and MR2 hold di_p and di_n at ground, and MP1 and MP2 precharge the latch nodes x_p and x_n to vdd, so outp and outn are low. The released tail discharges through the pair until it sits near the lower gate plus a threshold.
+In reset, clk_b (the output of MCKP and MCKN) is high. MT1 is off and the tail is released, MR1 and MR2 hold di_p and di_n at ground, and MP1 and MP2 precharge the latch nodes x_p and x_n to vdd, so outp and outn are low. The released tail discharges through the pair and settles near the lower gate voltage.
 
-When clk rises, clk_b falls and MT1 charges the tail. The pair charges di_p and di_n at rates set by the two gate voltages. Each di drives the second-stage input (MIN1, MIN2) of the opposite side, so the side with the faster di pulls its latch node down first. MT2 turns on with clk, and the cross-coupled pair MLN1, MLN2, MLP1 and MLP2 regenerates. outp rises when inp is above inn.
+When clk rises, clk_b falls and MT1 charges the tail. The pair charges di_p and di_n at rates set by the two gate voltages. Each di drives the second-stage input (MIN1, MIN2) under the opposite latch node, so the faster di pulls that node down first. MT2 turns on with clk, and the cross-coupled pair MLN1, MLN2, MLP1 and MLP2 regenerates. outp rises when inp is above inn.
 
-The pair's n-well is tied to the tail rather than to vdd. In reset the tail follows the gates, so a top plate at ground never has vdd across the oxide. During a comparison the tail reaches vdd only after its rise has lifted the plates by about 40 mV, and after the first decision the lower plate only moves up. The rising tail kicks both top plates up. XCK1 and XCK2 couple the falling clk_b back into the inputs and cancel part of that kick, because a common kick on plates held by different drivers turns into a differential error.
+The pair's n-well is tied to the tail rather than to vdd. In reset the tail follows the gates, so a top plate at ground never has vdd across the oxide. During a comparison the tail reaches vdd only after its rise has lifted the plates by about 40 mV (ff_hot), and after the first decision the lower plate only moves up. The rising tail kicks both top plates up. XCK1 and XCK2 couple the falling clk_b back into the inputs and cancel part of that kick, because a common kick on plates held by different drivers turns into a differential error.
 
 ## Sizes
 
