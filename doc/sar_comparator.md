@@ -62,6 +62,6 @@ The gate oxide of the input pair is judged in convert_dc (stress_comparator in i
 | ss_cold | 1.718 | 0.737 | 13.2 | 1.495 V |
 | ff_hot | 0.981 | 0.641 | 30.9 | 1.715 V |
 
-The offset bench (the whole converter at zero input) gave 4.76 mV sigma over 8 mismatch samples at tt on the same day.
+The offset bench (the whole converter at zero input) gave 4.76 mV sigma over 8 mismatch samples at tt on the same day, and 3.25 mV over a second draw of 8 (`--seed 2`).
 
 `make build/crossings/comparator.log` runs the same testbench at the five crossing corners. The slowest decision is 1.672 ns (ss_hot_low) and the shortest lead 0.653 ns (ff_hot_passives_high).

@@ -63,4 +63,4 @@ The signoff figures are from `signoff sim signoff/sar_adc.toml BENCH --corner CO
 
 The decision is slower because the tail now carries the well, and the comparator draws more because the tail swings further. stress_v itself is still set by the bootstrap (2.051 V at ff_hot, 2.092 V at tt and 1.998 V at ss_cold in the same runs).
 
-The offset bench did not resolve the gain of the 4 um inputs. Its offsets come in steps of one LSB (2.34 mV), and replacing the dummies by capacitors can shift the mismatch draws of every later device, so 3.42 mV and 4.7 mV need not be a like-for-like pair. Both runs stay below the 5 mV budget of the architecture, with little margin.
+The offset bench did not resolve the gain of the 4 um inputs. Its offsets come in steps of one LSB (2.34 mV), and replacing the dummies by capacitors can shift the mismatch draws of every later device, so 3.42 mV and 4.7 mV need not be a like-for-like pair. A second draw of 8 samples of the final design (`--seed 2`) gave 3.25 mV (codes 509 to 513), so the 16 samples together give about 4.1 mV. Every run stays below the 5 mV budget of the architecture.
