@@ -46,13 +46,14 @@ C {devices/lab_pin.sym} 420 -530 0 0 {name=l26 lab=tail}
 C {devices/lab_pin.sym} 420 -500 0 0 {name=l27 lab=tail}
 T {32 um x 0.5 um per side, half the channel kick of 1 um.
 Well on the tail as for M1} 460 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -1050 0 0 {name=XCK1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -1050 0 0 {name=XCK1 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -1080 0 0 {name=l1000 lab=inp}
 C {devices/lab_pin.sym} 100 -1020 0 0 {name=l1001 lab=clk_b}
-T {Kick cancel, 4 um x 4 um MIM, 34 fF at tt.
+T {Kick cancel, 2.5 um x 2.5 um MIM, about 14 fF at tt.
 clk_b falls as the tail rises and takes back part of the kick.
+Sized on the extracted CDAC, where 4 um over-cancelled.
 An lvt dummy here pulled a plate at ground below it} 160 -1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -1050 0 0 {name=XCK2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -1050 0 0 {name=XCK2 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -1080 0 0 {name=l1010 lab=inn}
 C {devices/lab_pin.sym} 400 -1020 0 0 {name=l1011 lab=clk_b}
 T {Kick cancel, as XCK1} 460 -1010 0 0 0.2 0.2 {}

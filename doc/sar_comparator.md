@@ -27,7 +27,7 @@ The pair's n-well is tied to the tail rather than to vdd. In reset the tail foll
 | Device | Size (um) | Reason |
 |---|---|---|
 | M1, M2 | 32 / 0.5, pfet_01v8_lvt, 16 fingers | Offset budget, half the channel kick of L = 1 um |
-| XCK1, XCK2 | cap_mim_m3_1 4 x 4 | 34 fF of kick cancel at tt |
+| XCK1, XCK2 | cap_mim_m3_1 2.5 x 2.5 | About 14 fF of kick cancel at tt, sized on the extracted CDAC (note 'Comparator kick over-cancelled on the extracted CDAC') |
 | MT1 | 2 / 0.15 | Small tail, the pair integrates with gain |
 | MCKP, MCKN | 2 / 0.15, 1 / 0.15 | Clock inverter for MT1, MR1, MR2 and the kick cancel |
 | MR1, MR2 | 1 / 0.15 | Reset of di, little charge injection |
