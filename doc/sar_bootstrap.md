@@ -95,6 +95,6 @@ Schematic, bootstrap testbench, one `signoff sim` run per corner on 2026-12-25, 
 | ss_cold | 0.00001 | 0.140 | 2.15 | 1.36 | 1.788 | 1.746 | 0.76 |
 | ff_hot | 0.0005 | 0.094 | 0.99 | 1.57 | 2.034 | 2.042 | 2.09 |
 
-At the crossing ff_hot_passives_high the same testbench gives stress_v = 2.034 V and latch_stress_v = 2.042 V, and at ss_hot_low array_tau_ns = 1.887, as before the reset latch. In convert_dc (schematic, 2026-12-25) the larger of the two cells reaches 1.870 V at tt, 1.839 V at ss_cold and 2.043 V at ff_hot, with dc_error_lsb at 1.003, 1.004 and 0.996.
+At the crossing ff_hot_passives_high the same testbench gives stress_v = 2.034 V and latch_stress_v = 2.042 V, and at ss_hot_low array_tau_ns = 1.887, as before the reset latch (CDAC schematic). With the extracted CDAC the crossings give 2.024 V, 2.042 V and 2.047 ns (guide 'Crossings of the operating ranges'). In convert_dc (schematic, 2026-12-25) the larger of the two cells reaches 1.870 V at tt, 1.839 V at ss_cold and 2.043 V at ff_hot, with dc_error_lsb at 1.003, 1.004 and 0.996.
 
 The figures at ff_hot are over 1.98 V and stay open (design note 'Bootstrap oxide stress over 1.98 V at ff_hot'). The track error at ss_cold was 0.17 mV until the CDAC top-plate switch was widened (design note 'Bootstrap track error at ss_cold set by the CDAC top switch').

@@ -71,7 +71,7 @@ signoff extract signoff/sar_cdac.toml sar_cdac
 
 The last one writes `build/extracted/sar_cdac.spice`.
 
-The planted fault `tests/faults/cdac_unit_wiring.patch` wires the top unit of column 18 (capacitor 7) to the bottom plate of its east neighbour (capacitor 8). LVS must then find 127 and 257 units.
+The planted fault `tests/faults/cdac_unit_wiring.patch` wires the top unit of column 18 (capacitor 7) to the bottom plate of its east neighbour (capacitor 8). LVS must then find 127 and 257 units. Note that the catch rests on the merged sizes, which differ by 0.39 % and 0.78 % (the device count and nets stay the same), while signoff's help gives 1 % as its size tolerance, so the catch depends on signoff comparing sizes more tightly than its help states.
 
 ## Results
 

@@ -91,7 +91,7 @@ These figures come from the schematic at each corner, run with the commands abov
 
 Conversion is the worse mode at every corner, by 2 deg to 3 deg. The hold transfers give under 0.01 mV because the two arrays cancel. vcm and node X are within 0.01 mV of the operating point 3 us after the vdd ramp at every corner. One vcm_loop run takes about 15 s of CPU and one vcm_step run about 25 s.
 
-The crossings of the corners (ff_hot at 1.62 V, ss_cold at 1.98 V, and the passives swapped against the transistors) were run once outside CI with the earlier cell, which had a 0.8 pF CGATE and no start-up source. They gave 66.1 deg to 73.9 deg. They have not been run again with this cell.
+The present cell was run at the five crossings of the ranges on 2026-12-25 (`make crossings`, with the extracted CDAC). The phase margin was 66.8 deg to 70.7 deg with one unity-gain crossing each, vcm_step's error 0.49 mV to 0.69 mV, the start-up 773 ns to 1164 ns, and M1's margin at least 0.358 V. The guide 'Crossings of the operating ranges' holds the table.
 
 With the patch tests/faults/vcm_no_compensation.patch, which leaves CCOMP out, the margin at tt is 32.8 deg, so vcm_phase_margin catches the compensation fault.
 

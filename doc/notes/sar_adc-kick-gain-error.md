@@ -18,3 +18,5 @@ A scratch deck (two CDACs held in one switch pattern with their tops at 0.6 V, t
 | 32/0.5 um, kick dummies 12/0.5 um, VREF pfets 1.25 times as wide | 0.59 mV | 0.40 mV | -0.79 mV |
 
 The last line is built. The input pair is 0.5 um long, which halves its channel charge. Two lvt pfets, 12 um by 0.5 um, hang on the inputs with source and drain on the comparator's inverted clock: their channel empties as the tail fills, which cancels part of the kick. The VREF pfets of the CDAC are a quarter wider, so plates at VREF and at ground move about alike. A full balance cannot hold at every corner, because the pfet's gate drive is fixed by VREF while the nfet's follows vdd.
+
+The lvt dummies were later replaced by MIM capacitors from each input to the inverted clock, because their gates saw vdd less the top plate in reset (note 'Comparator input pair over 1.98 V at full scale'). convert_dc with that comparator gave 0.996 LSB at tt, 0.997 LSB at ss_cold and 0.991 LSB at ff_hot (schematic, 2026-12-25).
