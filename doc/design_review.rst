@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Twelve findings (R1 to R12) came from that review, and two more cases (S1, S2) from a second reading of the plan. Each row gives the failing case, its severity, the fix, the test or run that covers it, and its result so far.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Twelve findings (R1 to R12) came from that review, two more cases (S1, S2) from a second reading of the plan, and R13 to R24 from a review of the first whole converter. Each row gives the failing case, its severity, the fix, the test or run that covers it, and its result so far.
 
-Results come from the schematic, from ``signoff sim`` runs of single benches on 2026-12-25 unless the row names another run. Rows that belong to later work (the model, the layout, the logic bench and the flow) say so.
+Results come from the CI run of 2026-12-25 on a clean clone, in which every converter bench simulates the extracted CDAC and the schematics of the other blocks, unless the row names another run. Rows that belong to later work (the model, the logic bench and the flow) say so.
 
 Findings of the first review
 ----------------------------
@@ -23,25 +23,25 @@ Findings of the first review
      - High
      - Decision D(k+1) sets capacitor k; D9 switches capacitor 8 in state 5; D0 switches nothing.
      - convert_dc at tt (eight inputs within ±2 LSB). The logic bench that checks the control vector after each decision is later work.
-     - Met: 0.99 LSB at tt, and 1.00 LSB at ss_cold and 1.21 LSB at ff_hot. The first run missed at 2.80 LSB, from the comparator kick (note 'Comparator kick turned into a gain error').
+     - Met: 1.000 LSB at tt, 1.012 LSB at ss_cold and 1.012 LSB at ff_hot. The first run missed at 2.80 LSB, from the comparator kick (note 'Comparator kick turned into a gain error'), and the first run on the extracted CDAC at 2.20 LSB, from a kick cancel sized on the schematic (note 'Comparator kick over-cancelled on the extracted CDAC').
    * - R2
      - The FVF loop runs through M1 as a common-gate stage; a break at M1's gate finds no crossing or a meaningless one.
      - High
      - Break at node X by a double injection, with both CDACs as load, in the worse of track and conversion. Planted fault: compensation left out.
      - vcm_loop at every corner; the fault vcm_no_compensation.
-     - One unity-gain crossing at tt, ss_cold and ff_hot; 66.2, 68.3 and 65.9 deg (CI run of 2026-12-25). With the fault, 32.8 deg at tt (2026-12-24); the CI run caught the fault.
+     - One unity-gain crossing at tt, ss_cold and ff_hot; 66.2, 68.3 and 65.9 deg. With the fault, 32.8 deg at tt (2026-12-24); the CI run caught the fault.
    * - R3
      - An FVF is strong in one direction only; a bench stepping the strong direction bounds nothing.
      - High
      - vcm_step runs the hold transfer at +FS and -FS and capacitor 8 of each array alone, and prints the worst; the standing current is sized for the weak direction at ss_cold.
      - vcm_step at every corner.
-     - Worst of four 0.47 mV (tt), 0.55 mV (ss_cold), 0.26 mV (ff_hot), against 1.17 mV (CI run of 2026-12-25).
+     - Worst of four 0.56 mV (tt), 0.53 mV (ss_cold), 0.33 mV (ff_hot), against 1.17 mV.
    * - R4
      - ready clocks a register whose data is outp one gate away; at ss_cold the setup eats the margin, and bridges default to 1 ns delays.
      - High
      - Two kit delay cells after the OR; the fallback is a separate path; every bridge and d_cosim delay is set explicitly.
      - comparator prints ready_lead_ns at ss_cold and ff_hot (project row ready_lead, at least 0.36 ns); convert_dc converts +0.9 FS; the power bench checks its gate-level codes. The flow's timing of ready is later work.
-     - ready_lead_ns 0.72 ns (ss_cold) and 0.61 ns (ff_hot). convert_dc converts +0.9 FS to 972, 972 and 973 at tt, ss_cold and ff_hot. The power bench's gate-level codes are 665 and 358, 0.09 LSB and 0.5 LSB from their inputs.
+     - ready_lead_ns 0.78 ns (ss_cold) and 0.65 ns (ff_hot). convert_dc converts +0.9 FS to 972 at tt, ss_cold and ff_hot. The power bench's gate-level codes are 665 and 358, -0.19 LSB and 0.01 LSB from their inputs.
    * - R5
      - cap_mim_m3_1 mismatch is 2.8 %·µm, so a 2 µm unit has 1.42 % sigma, six times the plan's figure.
      - Medium
@@ -53,43 +53,43 @@ Findings of the first review
      - High
      - State 15 parks every plate at VCM; the boost is applied one cycle after sample.
      - convert_dc prints stress_v at every corner after a -0.9 FS then +0.9 FS pair (project row gate_stress).
-     - Not met: 2.097 V at tt, 2.031 V at ss_cold and 2.072 V at ff_hot, listed in the pending list. The track start now closes the top plates before the bottom plates leave VCM (note 'Floating plates at the track start kick the boosted gate'). The converter's peak comes from the bootstrap body reset running ahead of the gate pulldown at the hold (note 'Body reset ahead of the gate pulldown at the hold'). The bootstrap cell's own bench reaches 1.843 V at tt and 2.027 V at ff_hot (2026-12-24).
+     - Met at tt (1.864 V) and ss_cold (1.842 V). Not met at ff_hot (2.039 V), listed in the pending list (R13 and R15). The track start closes the top plates before the bottom plates leave VCM (note 'Floating plates at the track start kick the boosted gate').
    * - R7
      - With no idle state the first track starts from uncharged boost capacitors, so the zero-input code measures start-up.
      - Medium
      - Reset and enable low hold an idle state; every whole-converter bench throws away its first conversion; the power bench averages conversions 2 and 3.
      - convert_dc prints the warm-up code beside the zero-input code. The logic bench's idle-state check is later work.
-     - Warm-up code 512 and zero-input code 512 at tt, ss_cold and ff_hot. The first whole-converter run also showed that the VCM buffer needs a power-up time; the rigs now release reset 540 ns after the supply ramp starts.
+     - Warm-up code 512 and zero-input code 512 at tt, ss_cold and ff_hot. The first whole-converter run also showed that the VCM buffer needs a power-up time; the rigs release reset 540 ns after the supply ramp starts, and vcm_startup holds the buffer to 2000 ns (1222 ns at ss_cold).
    * - R8
      - Once the CDAC is drawn, the capacitor 7 fault patches only the schematic and is no longer caught.
      - Medium
      - The fault also patches the layout script.
      - The fault caught before and after the layout key is set.
-     - Later work: layout and model.
+     - Later work: the fault waits for the model. The layout script and the generator each hold the number of units of capacitor 7 on one line (R22).
    * - R9
      - An untrimmed offset of 7.5 mV clips a full-scale tone by 3 LSB and SNDR falls to 55.8 dB.
      - Medium
      - Tone at -0.5 dBFS; offset budgeted below 5 mV sigma.
      - model_spectrum prints each sample's offset and its code range.
-     - Later work: the model. The offset bench runs now (offset_sigma, a stretch row): 3.42 mV sigma over 8 mismatch samples at tt (CI run of 2026-12-25), below the 5 mV budget, with the input pair shortened to 0.5 um against the comparator kick.
+     - Later work: the model. The offset bench runs now (offset_sigma, a stretch row): 2.32 mV sigma over 8 mismatch samples at tt, below the 5 mV budget. The offset counts in steps of one LSB (2.34 mV), so 8 samples read it coarsely; with the 4 µm kick cancel and the CDAC schematic two draws of 8 gave 4.76 mV and 3.25 mV (note 'Comparator input pair over 1.98 V at full scale').
    * - R10
      - A pfet_01v8 input pair at ss_cold runs in weak inversion and cannot decide 1.2 mV in 3 ns.
      - High
      - pfet_01v8_lvt input pair; drivers and VCM switch sized at ss_cold.
      - comparator_decision at ss_cold; convert_dc at ss_cold.
-     - 1.39 ns at ss_cold against 3 ns. convert_dc at ss_cold: 1.00 LSB.
+     - 1.45 ns at ss_cold against 3 ns. convert_dc at ss_cold: 1.012 LSB.
    * - R11
      - Whole-converter transients of 5 to 11 CPU minutes each push CI to 35 to 53 minutes.
      - Medium
      - A counted CI time table; one ngspice process per run.
      - CPU time of convert_dc at ss_cold and the wall time of the whole CI run.
-     - convert_dc at ss_cold takes 12.3 min of CPU. The whole CI run on a clean clone took 18.3 min and 20.6 min of wall time in two runs of 2026-12-25.
+     - convert_dc at ss_cold with the extracted CDAC takes 10.8 min of CPU (``signoff sim``, 2026-12-25). The first CI run with the extracted CDAC took 14.7 min of wall time and 62.9 min of CPU on 8 cores (R21).
    * - R12
      - In a plain FVF, M1's drain sits at M2's gate-source voltage, below vcm plus VDSAT at ff_hot.
      - High
      - A level shift between node X and M2's gate.
      - vcm_loop and vcm_step print M1's drain-source margin.
-     - 0.47 V at ss_cold, 0.49 V at tt, 0.50 V at ff_hot (CI run of 2026-12-25).
+     - 0.467 V at ss_cold, 0.492 V at tt, 0.501 V at ff_hot.
 
 Cases of the second reading
 ---------------------------
@@ -109,10 +109,103 @@ Cases of the second reading
      - High
      - Two of the eight DC inputs sit 3 LSB inside ±0.5 FS (±0.592969 V). Each capacitor's settling, simulated with its drivers and the VCM buffer at the same corner, becomes a term of the model.
      - convert_dc carries the two inputs at every corner. The settling term is part of the model, later work, listed in the pending list.
-     - Inputs built; model term not built yet.
+     - Inputs built since the first converter and run at every corner (errors of -0.998 LSB and -0.000 LSB at tt); the model's settling term is not built yet and stands in the pending list.
    * - S2
      - At ff_hot with vin = 1.2 V, a plate parked at 0.6 V sees 2.28 V across the switch oxide, yet no row holds stress_v and the plan has no second phase for the boost.
      - High
      - sar_bootstrap has a boost input and sar_logic drives it one cycle after sample; the project row gate_stress holds stress_v to 1.98 V at every corner with a full-scale input.
      - convert_dc, row gate_stress, at tt, ss_cold and ff_hot.
-     - Boost built. stress_v is not met at any corner (2.097 V, 2.031 V and 2.072 V at tt, ss_cold and ff_hot) and stands in the pending list.
+     - Boost built, row built. stress_v is met at tt (1.864 V) and ss_cold (1.842 V), and not met at ff_hot (2.039 V), where it stands in the pending list (R13, R15).
+
+Findings of the review of the first converter
+---------------------------------------------
+
+These findings came from reading the netlists, the notes and the pending list of the first whole converter, and from rerunning its benches. R20, R22 and R24 concern the model and its planted fault, which are later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R13
+     - At the hold of a 1.14 V input the bootstrap body reset (MRST, from boost_b) grounds cbot about 80 ps before the boosted gate falls, so the gate sees 2.09 V across its oxide in every such conversion.
+     - High
+     - The body reset is ordered inside sar_bootstrap by its own nodes, so the order of the boost and sample edges at the hold no longer matters.
+     - convert_dc at tt, ss_cold and ff_hot (row gate_stress).
+     - Met at tt and ss_cold: the bootstrap cells reach 1.864 V and 1.842 V. The body reset now follows the sample edge through a latch inside the cell, so the order of boost and sample at the hold no longer matters (note 'Body reset ahead of the gate pulldown at the hold', six latch versions recorded). At ff_hot the hold no longer sets the peak (R15).
+   * - R14
+     - At ff_hot a top plate dips below ground at the hold of a full-scale input, and the comparator's pfet_01v8_lvt pair, with its n-well on vdd, sees 2.006 V from gate to well.
+     - High
+     - The pair sits in an n-well of its own on its common source (the tail).
+     - convert_dc at ff_hot (row gate_stress, comparator pairs).
+     - Met: the pair peaks at 1.707 V at ff_hot (1.601 V at tt, 1.481 V at ss_cold). The second-stage inputs were widened to 4 µm to hold the offset, and the kick cancel was resized on the extracted CDAC (notes 'Comparator input pair over 1.98 V at full scale' and 'Comparator kick over-cancelled on the extracted CDAC').
+   * - R15
+     - At ff_hot 30 mV to 40 mV of over- and undershoot on rail-to-rail edges inside the bootstrap cell gives 2.027 V in its bench.
+     - Medium
+     - Slower edges where no timing depends on them, or a thick-oxide device judged against its own rating. Every one of the 134 gate-terminal pairs stays in the measure.
+     - bootstrap bench and convert_dc at ff_hot.
+     - Not met: 2.039 V in convert_dc at ff_hot and 2.034 V in the bootstrap bench (CDAC schematic, 2026-12-25). Ten attempts in the cell and two on its kit drivers are recorded, the best converter figure at 2.032 V (note 'Bootstrap oxide stress over 1.98 V at ff_hot'). gate_stress stands in the pending list at ff_hot.
+   * - R16
+     - The crossings in the block guides were run on an earlier VCM buffer, never on the present cells.
+     - Medium
+     - A make target outside CI (``make crossings``) runs comparator, vcm_loop, vcm_step and bootstrap at five crossings of the ranges, recorded in the guide 'Crossings of the operating ranges'.
+     - ``make crossings``.
+     - Run on 2026-12-25 with the extracted CDAC. Every row holds at the five crossings except the bootstrap figures at ff_hot_passives_high (2.024 V and 2.042 V on its latch), which have the cause of R15 and stand under gate_stress. The array's tracking constant is 2.05 ns at ss_hot_low, listed in the pending list for the model.
+   * - R17
+     - The CDAC schematic is written by a script but does not say so, nothing checks that the committed schematic is its output, and the script reads the kit from a fixed path.
+     - Low
+     - The schematics carry a text line naming their writer, the script reads ``$PDK_ROOT``, and make rebuilds them and fails on any difference.
+     - make on a clean clone (the CI run).
+     - Met: the CI run of 2026-12-25 built from a clean clone, and make compared both generated schematics with the script's output.
+   * - R18
+     - The VREF decoupling used cap_mim_m3_1 of 35 µm a side, beyond the kit's 30 µm.
+     - Low
+     - Six units of 30 µm × 30 µm at the level above the drawn array.
+     - The top-level netlist's sizes read; LVS of the drawn CDAC, which holds no decoupling.
+     - Met: the six VREF decoupling units in the top-level netlist are 30 µm × 30 µm, and the drawn array holds only its 2 µm units (netlists read, and the array's LVS of 2026-12-25).
+   * - R19
+     - convert_dc at tt with only its print step cut to 0.05 ns stopped at 1.125 µs with 'timestep too small'.
+     - Medium
+     - The whole-converter benches give their largest step (1 ns) on the ``.tran`` line, so the print step no longer sets the smallest step and the breakpoint spacing (note 'convert_dc stalled at a clock edge with a fine print step').
+     - convert_dc at tt with a 0.05 ns print step, run once by hand from the signoff run folder.
+     - Met: with the 1 ns largest step given on the ``.tran`` line, convert_dc at tt with a 0.05 ns print step ran through all ten conversions, on the schematic CDAC (0.997 LSB) and again on the extracted CDAC of the final cells (1.000 LSB, stress_v 1.864 V, 15.3 min of CPU beside a CI run; ``signoff sim``, 2026-12-25).
+   * - R20
+     - A sampler characterised at two DC levels gives the model no distortion, and the worst of ten mismatch samples leaves little margin in the SNDR budget.
+     - High
+     - A near-Nyquist tracking run of the bootstrap with its array, fitted for its second and third harmonics, in the model.
+     - model_spectrum.
+     - Later work: the model is not built yet. The crossings give an array tracking constant of 1.89 ns at ss, 1.62 V and 125 C, against 1.5 ns in the plan, which the model's sampler term must carry.
+   * - R21
+     - Measured run times already exceed the first CI table, and CI must also finish within 120 minutes on 2 cores.
+     - Medium
+     - A table of measured times under 180 CPU minutes, model runs within half a minute, the crossings kept out of CI, and the two configurations run side by side.
+     - The CI wall and CPU time, recorded in the README.
+     - The first CI run with the extracted CDAC took 14.7 min of wall time and 62.9 min of CPU on 8 cores, with the two configurations side by side (README, Run times). The sar_cdac configuration takes 13.6 s of CPU. The model's runs are not built yet.
+   * - R22
+     - A capacitor 7 fault that patches only the generator breaks the build's schematic check, which counts as no catch.
+     - Medium
+     - One patch changes the generator, both generated schematics and the layout script.
+     - The fault caught in CI.
+     - Later work: the fault waits for the model's dnl_nominal row. The layout script and the generator each hold the number of units of capacitor 7 on one line, and a patch of both builds and matches in LVS (CDAC block guide).
+   * - R23
+     - With the total taken at the top node, the top-plate switch and wires move capacitor 8's share by about 1 unit, and with mismatch samples most draws fail.
+     - Medium
+     - Each capacitor from its bottom plate to the top plate held at AC ground, the total as the sum of the nine capacitors and the dummy, no mismatch sample, ff_hot tried first.
+     - cdac_ratio in the sar_cdac configuration, at tt, ss_cold and ff_hot.
+     - Met: 0.020, 0.017 and 0.024 LSB at tt, ss_cold and ff_hot against 0.1 LSB (extracted layout, ``signoff run signoff/sar_cdac.toml``, 2026-12-25). The first layout gave 0.097 LSB at ff_hot, before grounded strips between the columns (note 'CDAC ratio margin at ff_hot'). The testbench prints every capacitor for the model.
+   * - R24
+     - Comparator noise fills the missing codes of a capacitor 7 fault, so missing_codes can never fail on a noisy model.
+     - Medium
+     - Missing codes are counted on a noiseless pass of the same record.
+     - model_linearity and the capacitor 7 fault.
+     - Later work: the model is not built yet.
+
+Observations outside the rows
+-----------------------------
+
+At ff_hot, comparator nodes other than the input pair go beyond the 1.98 V supply for a fraction of a nanosecond in convert_dc: clk_b reaches 2.151 V through the kick-cancel capacitors when the top plates jump, the latch nodes 2.095 V from the clock feedthrough of the precharge pfets, the tail 2.023 V, and the kit clock buffer of the comparator 2.04 V. These were read from a copy of the deck with the comparator's nodes saved (schematic CDAC and 4 µm kick cancel, 2026-12-25). No row judges those devices, because stress_v covers the bootstrap and the comparator's input pair only, and the lvt dummies they replaced gave the same figures within 30 mV.

@@ -12,12 +12,12 @@ The sign-off corners are tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitor
 
 ## Results
 
-Run of 2026-12-25 with `make -j4 crossings` on the cells of that day, after the bootstrap reset latch and the comparator's own pair well. The CDAC in the vcm_loop, vcm_step, bootstrap and comparator testbenches is the extracted layout, and every other block is its schematic. The whole run took 2.3 min of wall time and 4.9 min of CPU.
+Run of 2026-12-25 with `make -j4 crossings` on the cells of that day, after the bootstrap reset latch and the comparator's own pair well. The CDAC in the vcm_loop, vcm_step, bootstrap and comparator testbenches is the extracted layout, and every other block is its schematic. The whole run took 2.3 min of wall time and 4.9 min of CPU. The comparator rows were run again the same day after its kick-cancel capacitors were cut to 2.5 um x 2.5 um (note 'Comparator kick over-cancelled on the extracted CDAC'), and the table holds that run.
 
 | Figure | Limit | ss_hot_low | ff_hot_low | ff_cold_low | ss_cold_passives_low | ff_hot_passives_high |
 |---|---|---|---|---|---|---|
-| comparator decision_ns | at most 3 | 1.675 | 1.352 | 1.163 | 1.603 | 1.069 |
-| comparator ready_lead_ns | at least 0.36 | 0.819 | 0.878 | 0.940 | 0.744 | 0.652 |
+| comparator decision_ns | at most 3 | 1.481 | 1.207 | 1.067 | 1.438 | 0.911 |
+| comparator ready_lead_ns | at least 0.36 | 0.835 | 0.859 | 0.937 | 0.780 | 0.631 |
 | vcm_loop phase_margin_deg | at least 55 | 70.0 | 70.7 | 67.5 | 66.8 | 67.3 |
 | vcm_loop unity-gain crossings | one | 1 | 1 | 1 | 1 | 1 |
 | vcm_loop unity-gain frequency (MHz) | none | 20.8 | 20.1 | 29.9 | 34.5 | 25.9 |
