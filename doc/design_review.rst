@@ -109,7 +109,7 @@ Cases of the second reading
      - High
      - Two of the eight DC inputs sit 3 LSB inside ±0.5 FS (±0.592969 V). Each capacitor's settling, simulated with its drivers and the VCM buffer at the same corner, becomes a term of the model.
      - convert_dc carries the two inputs at every corner. The settling term is part of the model, later work, listed in the pending list.
-     - Inputs built since the first converter and run at every corner (errors of -0.998 LSB and -0.000 LSB at tt); the model's settling term is not built yet and stands in the pending list.
+     - Inputs built since the first converter and run at every corner (errors of 0.002 LSB and -1.000 LSB at tt); the model's settling term is not built yet and stands in the pending list.
    * - S2
      - At ff_hot with vin = 1.2 V, a plate parked at 0.6 V sees 2.28 V across the switch oxide, yet no row holds stress_v and the plan has no second phase for the boost.
      - High
