@@ -173,7 +173,7 @@ These findings came from reading the netlists, the notes and the pending list of
      - Medium
      - The whole-converter benches give their largest step (1 ns) on the ``.tran`` line, so the print step no longer sets the smallest step and the breakpoint spacing (note 'convert_dc stalled at a clock edge with a fine print step').
      - convert_dc at tt with a 0.05 ns print step, run once by hand from the signoff run folder.
-     - Met: with the 1 ns largest step given on the ``.tran`` line, convert_dc at tt with a 0.05 ns print step ran through all ten conversions, on the schematic CDAC (0.997 LSB) and again on the extracted CDAC of the final cells (1.000 LSB, stress_v 1.864 V, 15.3 min of CPU beside a CI run; ``signoff sim``, 2026-12-25).
+     - Met: with the 1 ns largest step given on the ``.tran`` line, convert_dc at tt with a 0.05 ns print step ran through all ten conversions, on the schematic CDAC (0.997 LSB) and again on the extracted CDAC of the final cells (1.000 LSB, stress_v 1.864 V, 15.3 min of CPU beside a CI run; ``signoff sim``, 2026-12-25). With the largest step cut to 0.25 ns it also ran through (1.000 LSB, 21.3 min of CPU).
    * - R20
      - A sampler characterised at two DC levels gives the model no distortion, and the worst of ten mismatch samples leaves little margin in the SNDR budget.
      - High

@@ -21,4 +21,4 @@ Without a largest step on the `.tran` line, ngspice takes the print step as the 
 
 ## Fix
 
-The whole-converter benches (convert_dc, offset and power) give the largest step of 1 ns on the `.tran` line, the value with which every earlier run was made. The print step is then only a print step. convert_dc at tt with the 0.05 ns print step and the 1 ns largest step then ran through all ten conversions in 9.5 min of CPU, with a DC error of 0.997 LSB and stress_v of 2.093 V, against 0.99 LSB and 2.097 V from the 1 ns run (schematic, the deck run by hand from the signoff run folder, 2026-12-25). The same check on the final cells of that day with the extracted CDAC (`signoff sim` with the print step cut to 0.05 ns) also ran through, with 1.000 LSB and stress_v of 1.864 V in 15.3 min of CPU beside a CI run.
+The whole-converter benches (convert_dc, offset and power) give the largest step of 1 ns on the `.tran` line, the value with which every earlier run was made. The print step is then only a print step. convert_dc at tt with the 0.05 ns print step and the 1 ns largest step then ran through all ten conversions in 9.5 min of CPU, with a DC error of 0.997 LSB and stress_v of 2.093 V, against 0.99 LSB and 2.097 V from the 1 ns run (schematic, the deck run by hand from the signoff run folder, 2026-12-25). The same check on the final cells of that day with the extracted CDAC (`signoff sim` with the print step cut to 0.05 ns) also ran through, with 1.000 LSB and stress_v of 1.864 V in 15.3 min of CPU beside a CI run. With the largest step cut to 0.25 ns as well, the same deck ran through all ten conversions too, with 1.000 LSB and stress_v of 1.857 V in 21.3 min of CPU, so the converter itself does not stall at finer steps.
