@@ -185,7 +185,7 @@ These findings came from reading the netlists, the notes and the pending list of
      - Medium
      - A table of measured times under 180 CPU minutes, model runs within half a minute, the crossings kept out of CI, and the two configurations run side by side.
      - The CI wall and CPU time, recorded in the README.
-     - The first CI run with the extracted CDAC took 14.7 min of wall time and 62.9 min of CPU on 8 cores, with the two configurations side by side (README, Run times). The sar_cdac configuration takes 13.6 s of CPU. The model's runs are not built yet.
+     - The first CI run with the extracted CDAC took 14.7 min of wall time and 62.9 min of CPU on 8 cores, with the two configurations side by side. Two later runs of the same work took 21.1 min and 94.9 min (sharing the machine) and 25.3 min and 110.2 min (a slower machine), all inside the 120 minutes of a 2-core machine (README, Run times). The sar_cdac configuration takes 13.6 s of CPU. The model's runs are not built yet.
    * - R22
      - A capacitor 7 fault that patches only the generator breaks the build's schematic check, which counts as no catch.
      - Medium

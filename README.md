@@ -65,13 +65,13 @@ One ngspice process runs each bench at one corner on one thread. Times of 2026-1
 | Run | CPU time |
 |---|---|
 | convert_dc with the extracted CDAC | 10.8 min at ss_cold (`signoff sim`, timed before the rest was written), 10.1 min to 10.4 min at each corner in the first CI run |
-| power | 11.1 min at tt |
-| offset | 2.0 min to 2.5 min per mismatch sample at tt |
+| power | 11.1 min at tt in the first CI run |
+| offset | 2.0 min to 2.5 min per mismatch sample at tt in the first CI run |
 | vcm_step, comparator, vcm_loop | 40 s, 18 s and 7 s at tt with the extracted CDAC |
 | Extraction of sar_cdac (`signoff extract`) | 2.2 s (1.7 s of wall time) |
 | `signoff run signoff/sar_cdac.toml` | 13.6 s (8.8 s of wall time) |
 
-The times of the CI runs come from the run folders (each run on one thread) and from `time` around `.ci/run`. The first CI run with the extracted CDAC (the commit that merged the comparator) took 14.7 min of wall time and 62.9 min of CPU on 8 cores, with both configurations side by side. The CI run of the commit that added this table took 21.1 min and 94.9 min, because two other convert_dc runs shared the 8 cores with it and every run slowed by about half. At 63 CPU minutes CI stays far inside the 120 minutes of a 2-core machine, and the plan's table keeps the total under 180 CPU minutes once the model is in.
+The times of the CI runs come from the run folders (each run on one thread) and from `time` around `.ci/run`. Three CI runs on clean clones of 2026-12-25 gave the same figures. The first with the extracted CDAC (the commit that merged the comparator) took 14.7 min of wall time and 62.9 min of CPU on 8 cores, with both configurations side by side. The second (the design as committed here) took 21.1 min and 94.9 min, because two other convert_dc runs shared the 8 cores with it. The third (the commit that added this table, with documents changed since) took 25.3 min and 110.2 min. It shared the machine for its first 8 minutes only, yet each of its runs took up to 1.8 times as long as in the first, so the speed of this machine varies from run to run. Even at 110 CPU minutes CI stays inside the 120 minutes of a 2-core machine, and the plan's table keeps the total under 180 CPU minutes once the model is in.
 
 ## Design review
 
