@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 220 -670 0 0 {name=l16 lab=tail}
 C {devices/lab_pin.sym} 180 -700 0 0 {name=l17 lab=clk_b}
 C {devices/lab_pin.sym} 220 -730 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 220 -700 0 0 {name=l19 lab=vdd}
-T {First tail, small so the pair integrates with gain, 1.7 ns decision at ss_cold} 260 -660 0 0 0.2 0.2 {}
+T {First tail, small so the pair integrates with gain, 1.5 ns decision at ss_cold} 260 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -500 0 0 {name=M1 L=0.5 W=32 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -470 0 0 {name=l20 lab=di_p}
 C {devices/lab_pin.sym} 80 -500 0 0 {name=l21 lab=inp}
