@@ -28,7 +28,7 @@ def code_density(codes, bits=10):
 
     dnl = inner / mean_hits - 1
 
-    # transitions from code 1 upwards, then the end-point line off them
+    # place the transitions from code 1 upwards and remove the end-point line
     transitions = np.concatenate([[0.0], np.cumsum(inner / mean_hits)])
     line = np.linspace(transitions[0], transitions[-1], transitions.size)
     inl = (transitions - line)[:-1]

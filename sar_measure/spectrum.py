@@ -51,7 +51,7 @@ def analyse(codes, cycles, bits=10, harmonics=7):
     if int(harmonics) != harmonics or harmonics < 2:
         raise ValueError(f"harmonics = {harmonics} must be a whole number of at least 2")
 
-    # power of each bin, one-sided, in codes squared
+    # take the one-sided power of each bin in codes squared
     spectrum = np.fft.rfft(record - record.mean())
     power = 2 * np.abs(spectrum) ** 2 / length**2
     power[0] /= 2
@@ -62,12 +62,13 @@ def analyse(codes, cycles, bits=10, harmonics=7):
         raise ValueError(f"the largest bin is {largest}, not the signal bin {cycles}")
     signal = power[cycles]
 
-    # everything but DC and the signal
+    # sum everything but DC and the signal
     others = power.copy()
     others[0] = 0.0
     others[cycles] = 0.0
     noise_and_distortion = others.sum()
 
+    # fold harmonics 2 and up into the first Nyquist zone
     harmonic_bins = {folded_bin(order * cycles, length) for order in range(2, int(harmonics) + 1)}
     harmonic_bins -= {0, cycles}
     distortion = sum(power[index] for index in harmonic_bins)
@@ -79,7 +80,7 @@ def analyse(codes, cycles, bits=10, harmonics=7):
         thd_db = float(10 * np.log10(distortion / signal))
     signal_dbfs = float(10 * np.log10(signal / (full_scale**2 / 2)))
 
-    # ENOB referred to full scale: a tone below full scale adds its -dBFS back
+    # refer ENOB to full scale: (SNDR - 1.76 dB - signal dBFS) / 6.02 dB
     enob = (sndr_db - 1.76 - signal_dbfs) / 6.02
 
     return {
