@@ -36,6 +36,7 @@ module sar_logic (
   logic [9:0] one;
   logic [9:0] zero;
   logic [9:0] late;
+  logic [9:0] open_bit;
 
   // synchronise start
   always_ff @(posedge clk or negedge rst_n)
@@ -76,8 +77,9 @@ module sar_logic (
       hold   <= next_idle || next_state > LAST_TRACK;
       clear  <= next_idle || next_state <= LAST_TRACK || next_state == DONE;
       valid  <= !next_idle && next_state == DONE;
-      for (int i = 0; i < 10; i++)
-        active[i] <= !next_idle && next_state == LAST_COMPARE - 4'(i);
+      active <= '0;
+      if (!next_idle && next_state >= FIRST_COMPARE && next_state <= LAST_COMPARE)
+        active <= 10'd1 << (LAST_COMPARE - next_state);
     end
 
   // gate comparator clock
@@ -89,16 +91,18 @@ module sar_logic (
   assign cmp_clk = clk & compare_enable;
 
   // capture decisions on ready
+  // Only the active bit takes the decision, unless the fallback has already
+  // taken it as 0.
+  assign open_bit = active & ~late;
+
   always_ff @(posedge ready or posedge clear)
     if (clear) begin
       one  <= '0;
       zero <= '0;
-    end else
-      for (int i = 0; i < 10; i++)
-        if (active[i] && !late[i]) begin
-          one[i]  <= decision;
-          zero[i] <= !decision;
-        end
+    end else begin
+      one  <= (one & ~open_bit) | (open_bit & {10{decision}});
+      zero <= (zero & ~open_bit) | (open_bit & {10{!decision}});
+    end
 
   // take a missing decision as 0
   // A ready that has not risen by the falling edge is ignored from then on, so a
