@@ -9,8 +9,8 @@ create_clock -name clk -period $period [get_ports clk]
 # comparator 3 ns and the OR, delay cells, register, bridges and kit buffer
 # another 3 ns. A ready later than the falling edge of clk is ignored by design,
 # because late has then taken the bit as 0. Ready falls when the comparator
-# resets, after the falling edge. The early bound is not timed here: a ready that
-# rose before the active register settles would capture into the wrong bit.
+# resets, after the falling edge. The early bound of ready is left untimed, and a
+# ready that rose before the active register settled would capture the wrong bit.
 create_clock -name ready -period $period -waveform {6.0 15.625} [get_ports ready]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
