@@ -1,0 +1,609 @@
+// Logic testbench
+
+`timescale 1ns / 1ps
+
+module logic_bench;
+
+  localparam real PERIOD = 31.25;
+  localparam real EARLY = 0.05;
+  localparam real NOISE_SIGMAS = 4.0;
+  localparam int REPORTED = 60;
+  localparam int TIMEOUT_CYCLES = 2000;
+  localparam int IDLE = -1;
+  localparam int UNCHECKED = -2;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       enable = 1'b1;
+  logic       ready, decision;
+  logic       model_ready, model_decision;
+  logic       standin_ready = 1'b0;
+  logic       standin_decision = 1'b0;
+  logic       standin = 1'b0;
+  logic       model_bit = 1'b0;
+  logic       sample, boost, hold, cmp_clk, valid;
+  logic [8:0] ref_p, gnd_p, ref_n, gnd_n;
+  logic [9:0] data;
+  real        vin_p = 0.6, vin_n = 0.6, slope_p = 0.0, slope_n = 0.0;
+
+  assign ready = (standin && !model_bit) ? standin_ready : model_ready;
+  assign decision = (standin && !model_bit) ? standin_decision : model_decision;
+
+  sar_logic logic_core (
+      .clk(clk), .rst_n(rst_n), .enable(enable), .ready(ready), .decision(decision),
+      .sample(sample), .boost(boost), .hold(hold), .cmp_clk(cmp_clk),
+      .ref_p(ref_p), .gnd_p(gnd_p), .ref_n(ref_n), .gnd_n(gnd_n),
+      .data(data), .valid(valid)
+  );
+
+  sar_adc_model converter (
+      .vin_p(vin_p), .vin_n(vin_n), .slope_p(slope_p), .slope_n(slope_n),
+      .sample(sample), .hold(hold), .cmp_clk(cmp_clk),
+      .ref_p(ref_p), .gnd_p(gnd_p), .ref_n(ref_n), .gnd_n(gnd_n),
+      .ready(model_ready), .decision(model_decision)
+  );
+
+  // run the clock
+  always #(PERIOD / 2) clk = !clk;
+
+  // count failed checks
+  int failures = 0;
+  int checks = 0;
+  int conversions = 0;
+  int results = 0;
+  int state = UNCHECKED;
+
+  function automatic void check(input bit passed, input string what);
+    checks++;
+    if (!passed) begin
+      failures++;
+      if (failures <= REPORTED)
+        $display("logic_bench: FAIL at %0.3f ns, conversion %0d, state %0d: %s",
+                 $realtime, conversions, state, what);
+    end
+  endfunction
+
+  // read the model parameters
+  // The bench needs the arrays, the offset and the noise to compute the ideal code.
+  real vref, vcm, offset, noise, parasitic_p, parasitic_n;
+  real cap_p[10], cap_n[10];
+
+  task automatic read_parameters();
+    string path, name;
+    int    file, index;
+    real   value;
+    if (!$value$plusargs("parameters=%s", path)) $fatal(1, "no +parameters=FILE");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+    while (!$feof(file)) begin
+      if ($fscanf(file, "%s %f\n", name, value) != 2) name = "";
+      if (name == "vref") vref = value;
+      else if (name == "vcm") vcm = value;
+      else if (name == "offset") offset = value;
+      else if (name == "noise") noise = value;
+      else if (name == "parasitic_p") parasitic_p = value;
+      else if (name == "parasitic_n") parasitic_n = value;
+      else if ($sscanf(name, "cap_p%d", index) == 1) cap_p[index] = value;
+      else if ($sscanf(name, "cap_n%d", index) == 1) cap_n[index] = value;
+    end
+    $fclose(file);
+  endtask
+
+  // convert with ideal timing
+  // Same charge equations as the model, without settling and noise.
+  function automatic int reference_code(input real difference);
+    real level_p[10], level_n[10];
+    real sampled_p, sampled_n, total_p, total_n, top_p, top_n;
+    int  code;
+    bit  high;
+    sampled_p = vcm + difference / 2;
+    sampled_n = vcm - difference / 2;
+    total_p = parasitic_p;
+    total_n = parasitic_n;
+    for (int k = 0; k < 10; k++) begin
+      total_p += cap_p[k];
+      total_n += cap_n[k];
+      level_p[k] = vcm;
+      level_n[k] = vcm;
+    end
+    code = 0;
+    for (int position = 9; position >= 0; position--) begin
+      top_p = vcm;
+      top_n = vcm;
+      for (int k = 0; k < 10; k++) begin
+        top_p += cap_p[k] * (level_p[k] - sampled_p) / total_p;
+        top_n += cap_n[k] * (level_n[k] - sampled_n) / total_n;
+      end
+      high = top_n - top_p - offset > 0.0;
+      if (high) code += 1 << position;
+      if (position > 0) begin
+        level_p[position - 1] = high ? vref : 0.0;
+        level_n[position - 1] = high ? 0.0 : vref;
+      end
+    end
+    return code;
+  endfunction
+
+  function automatic real input_noise();
+    real arrays;
+    arrays = 0.0;
+    for (int k = 0; k < 10; k++) arrays += cap_p[k];
+    return noise * (arrays + parasitic_p) / arrays;
+  endfunction
+
+  // stand in for the comparator
+  // Timing letters for D9 to D0: O on time, J just before the falling edge,
+  // E at the falling edge, L late (after the falling edge), R runt after the
+  // falling edge, N never, M left to the model.
+  logic [9:0] plan_values;
+  string      plan_timing;
+  int         standin_count;
+
+  function automatic logic [9:0] planned_code(input logic [9:0] values, input string timing);
+    planned_code = '0;
+    for (int position = 9; position >= 0; position--)
+      if (timing[9 - position] == "O" || timing[9 - position] == "J")
+        planned_code[position] = values[position];
+  endfunction
+
+  function automatic bit has_model_bits(input string timing);
+    has_model_bits = 1'b0;
+    for (int index = 0; index < 10; index++) if (timing[index] == "M") has_model_bits = 1'b1;
+  endfunction
+
+  function automatic logic [9:0] planned_mask(input string timing);
+    planned_mask = '0;
+    for (int position = 9; position >= 0; position--)
+      planned_mask[position] = timing[9 - position] != "E" && timing[9 - position] != "M";
+  endfunction
+
+  task automatic respond(input logic value, input byte timing);
+    case (timing)
+      "O": begin
+        #1.2 standin_decision = value;
+        #0.8 standin_ready = 1'b1;
+        @(negedge cmp_clk);
+      end
+      "J": begin
+        #14.5 standin_decision = value;
+        #0.8 standin_ready = 1'b1;
+        @(negedge cmp_clk);
+      end
+      "E": begin
+        #14.825 standin_decision = value;
+        #0.8 standin_ready = 1'b1;
+        @(negedge cmp_clk);
+      end
+      "L": begin
+        @(negedge cmp_clk);
+        #0.4 standin_decision = value;
+        #0.8 standin_ready = 1'b1;
+        #6.0;
+      end
+      "R": begin
+        #15.2 standin_decision = value;
+        @(negedge cmp_clk);
+        #0.2 standin_ready = 1'b1;
+        #0.3 standin_ready = 1'b0;
+        #0.5;
+      end
+      "M": begin
+        model_bit = 1'b1;
+        @(negedge cmp_clk);
+        #0.001 model_bit = 1'b0;
+      end
+      default: @(negedge cmp_clk);
+    endcase
+    standin_ready = 1'b0;
+    standin_decision = 1'b0;
+  endtask
+
+  always @(negedge sample) standin_count = 0;
+
+  always @(posedge cmp_clk)
+    if (standin) begin
+      int position;
+      position = 9 - standin_count;
+      standin_count++;
+      if (position >= 0) respond(plan_values[position], plan_timing[9 - position]);
+    end
+
+  // track the conversion
+  // The bench keeps its own state count from the rising edge of sample and
+  // checks every output against it twice a cycle, just before each clk edge.
+  real        rise_time = 0.0;
+  real        reset_time = 0.0;
+  real        release_time = 0.0;
+  real        start_time = 0.0;
+  bit         first_after_release = 1'b0;
+  bit         back_to_back = 1'b0;
+  bit         hold_idle = 1'b0;
+  logic [9:0] taken, decided, either;
+  bit         ready_seen = 1'b0;
+  real        ready_time;
+  logic       ready_value;
+  int         valid_rises, cmp_rises;
+  real        sampled_difference;
+  logic       sampled_by_standin;
+  logic [9:0] sampled_plan_values;
+  string      sampled_plan_timing;
+  event       advanced;
+
+  task automatic advance();
+    int previous;
+    previous = state;
+    if (!rst_n) state = ($realtime - reset_time >= PERIOD) ? IDLE : UNCHECKED;
+    else if (sample === 1'b1 && (state == IDLE || state == 15)) state = 0;
+    else if (state >= 0 && state < 15) state++;
+    else state = IDLE;
+
+    if (state == 0) begin
+      conversions++;
+      taken = '0;
+      decided = '0;
+      either = '0;
+      valid_rises = 0;
+      cmp_rises = 0;
+      if (previous == 15)
+        check(rise_time - start_time == 16 * PERIOD,
+              $sformatf("conversion took %0.3f ns", rise_time - start_time));
+      start_time = rise_time;
+      if (first_after_release) begin
+        first_after_release = 1'b0;
+        check(rise_time - release_time >= PERIOD,
+              $sformatf("first track %0.3f ns after rst_n rose", rise_time - release_time));
+      end
+    end
+    ready_seen = 1'b0;
+    if (previous == 15 && back_to_back)
+      check(state == 0, "no conversion followed state 15 with enable held high");
+    if (hold_idle) check(state == IDLE, "conversion running while it should be idle");
+  endtask
+
+  function automatic logic [35:0] expected_controls();
+    logic [8:0] high_ref_p, high_gnd_p, high_ref_n, high_gnd_n;
+    high_ref_p = '0;
+    high_gnd_p = '0;
+    high_ref_n = '0;
+    high_gnd_n = '0;
+    if (state >= 5 && state <= 14)
+      for (int k = 0; k < 9; k++)
+        if (decided[k + 1]) begin
+          high_ref_p[k] = taken[k + 1];
+          high_gnd_n[k] = taken[k + 1];
+          high_gnd_p[k] = !taken[k + 1];
+          high_ref_n[k] = !taken[k + 1];
+        end
+    return {high_ref_p, high_gnd_p, high_ref_n, high_gnd_n};
+  endfunction
+
+  task automatic check_outputs(input bit before_fall);
+    logic       tracking, boosted, comparing;
+    logic [35:0] expected;
+    logic [9:0] mask;
+    int         low, high;
+    real        window;
+    tracking = state >= 0 && state <= 3;
+    boosted = state >= 1 && state <= 3;
+    comparing = before_fall && state >= 5 && state <= 14;
+    expected = expected_controls();
+
+    check(sample === tracking, $sformatf("sample %b, expected %b", sample, tracking));
+    check(boost === boosted, $sformatf("boost %b, expected %b", boost, boosted));
+    check(hold === !tracking, $sformatf("hold %b, expected %b", hold, !tracking));
+    check(cmp_clk === comparing, $sformatf("cmp_clk %b, expected %b", cmp_clk, comparing));
+    check(valid === (state == 15), $sformatf("valid %b, expected %b", valid, state == 15));
+    check({ref_p, gnd_p, ref_n, gnd_n} === expected,
+          $sformatf("ref_p %b gnd_p %b ref_n %b gnd_n %b, expected %b %b %b %b",
+                    ref_p, gnd_p, ref_n, gnd_n,
+                    expected[35:27], expected[26:18], expected[17:9], expected[8:0]));
+
+    if (state == 15 && before_fall) begin
+      results++;
+      if (either[0]) taken[0] = data[0];
+      check(valid_rises == 1, $sformatf("valid rose %0d times", valid_rises));
+      check(cmp_rises == 10, $sformatf("cmp_clk rose %0d times", cmp_rises));
+      check(data === taken, $sformatf("data %b, decisions taken %b", data, taken));
+      mask = sampled_by_standin ? planned_mask(sampled_plan_timing) : '0;
+      check((data & mask) === (planned_code(sampled_plan_values, sampled_plan_timing) & mask),
+            $sformatf("data %b for stand-in decisions %b timed %s, expected %b", data,
+                      sampled_plan_values, sampled_plan_timing,
+                      planned_code(sampled_plan_values, sampled_plan_timing)));
+
+      // compare with the ideal code
+      // A stand-in decision ahead of the model's may cost one LSB, never more.
+      if (!sampled_by_standin || has_model_bits(sampled_plan_timing)) begin
+        window = NOISE_SIGMAS * input_noise();
+        low = reference_code(sampled_difference - window);
+        high = reference_code(sampled_difference + window);
+        if (sampled_by_standin) begin
+          low--;
+          high++;
+        end
+        check(data >= low && data <= high,
+              $sformatf("data %0d for %0.5f V, expected %0d to %0d", data, sampled_difference, low, high));
+      end
+
+      if (sampled_by_standin)
+        $display("logic_bench: conversion %0d, stand-in decisions %b timed %s, input %0.5f V, code %0d",
+                 conversions, sampled_plan_values, sampled_plan_timing, sampled_difference, data);
+      else
+        $display("logic_bench: conversion %0d, input %0.5f V, code %0d, ideal %0d",
+                 conversions, sampled_difference, data, reference_code(sampled_difference));
+    end
+  endtask
+
+  always @(posedge clk) begin
+    rise_time = $realtime;
+    #0.01;
+    advance();
+    ->advanced;
+    #(PERIOD / 2 - 0.01 - EARLY);
+    if (ready_seen) take(ready_value);
+    if (state != UNCHECKED) check_outputs(1'b1);
+    #(EARLY + 0.01);
+    resolve(rise_time + PERIOD / 2);
+    #(PERIOD / 2 - EARLY - 0.01);
+    if (state != UNCHECKED) check_outputs(1'b0);
+  end
+
+  // take decisions as the logic should
+  // A ready before the falling edge gives its decision, and a later one is
+  // ignored. A ready at the falling edge itself may go either way, so the bench
+  // takes the way the capacitor moved, which must be one of the two.
+  always @(posedge ready)
+    if (state >= 5 && state <= 14 && !ready_seen) begin
+      ready_seen = 1'b1;
+      ready_time = $realtime;
+      ready_value = decision;
+    end
+
+  function automatic void take(input logic value);
+    if (state >= 5 && state <= 14 && !decided[14 - state]) begin
+      taken[14 - state] = value;
+      decided[14 - state] = 1'b1;
+    end
+  endfunction
+
+  task automatic resolve(input real fall_time);
+    int position;
+    position = 14 - state;
+    if (state >= 5 && state <= 14 && !decided[position]) begin
+      if (ready_seen && ready_time < fall_time - 0.0005) begin
+        take(ready_value);
+      end else if (ready_seen && ready_time < fall_time + 0.0005) begin
+        either[position] = 1'b1;
+        if (position == 0) take(ready_value);
+        else take({ref_p[position - 1], gnd_n[position - 1], gnd_p[position - 1], ref_n[position - 1]} == 4'b1100);
+      end else begin
+        take(1'b0);
+      end
+    end
+  endtask
+
+  always @(negedge sample) begin
+    sampled_difference = vin_p - vin_n;
+    sampled_by_standin = standin;
+    sampled_plan_values = plan_values;
+    sampled_plan_timing = plan_timing;
+  end
+
+  always @(negedge rst_n) begin
+    reset_time = $realtime;
+    state = UNCHECKED;
+  end
+
+  // watch the controls between checks
+  // Controls rise only for the capacitor of the decision in progress, never
+  // drive one plate to VREF and ground at once, and fall only at the park.
+  // They are read 1 ps after a change, so that an order of evaluation within
+  // one time step is not taken for a glitch.
+  logic [35:0] controls_seen = '0;
+
+  always @(ref_p or gnd_p or ref_n or gnd_n) begin
+    logic [35:0] controls, rose, fell, allowed;
+    int capacitor;
+    #0.001;
+    controls = {ref_p, gnd_p, ref_n, gnd_n};
+    if (rst_n === 1'b1 && state != UNCHECKED) begin
+      rose = controls & ~controls_seen;
+      fell = controls_seen & ~controls;
+      allowed = '0;
+      capacitor = 13 - state;
+      if (state >= 5 && state <= 13)
+        for (int base = 0; base < 36; base += 9) allowed[base + capacitor] = 1'b1;
+      check(!(|(ref_p & gnd_p)) && !(|(ref_n & gnd_n)),
+            $sformatf("plate driven to VREF and ground at once: ref_p %b gnd_p %b ref_n %b gnd_n %b",
+                      ref_p, gnd_p, ref_n, gnd_n));
+      check(!(|(rose & ~allowed)),
+            $sformatf("controls rose outside the capacitor of the decision: ref_p %b gnd_p %b ref_n %b gnd_n %b",
+                      ref_p, gnd_p, ref_n, gnd_n));
+      check(!(|fell) || (state == 14 && $realtime - rise_time < 0.002),
+            $sformatf("controls fell before the park: ref_p %b gnd_p %b ref_n %b gnd_n %b",
+                      ref_p, gnd_p, ref_n, gnd_n));
+    end
+    controls_seen = controls;
+  end
+
+  always @(posedge cmp_clk)
+    if (rst_n === 1'b1 && state != UNCHECKED) begin
+      cmp_rises++;
+      check($realtime == rise_time, "cmp_clk rose away from the rising edge of clk");
+    end
+
+  always @(posedge valid)
+    if (rst_n === 1'b1 && state != UNCHECKED) valid_rises++;
+
+  always @(data)
+    if (valid === 1'b1 && $realtime != rise_time && state != UNCHECKED)
+      check(1'b0, $sformatf("data changed to %b while valid was high", data));
+
+  // sequence the bench
+  localparam int MODEL_INPUTS = 15;
+  localparam int PLANS = 10;
+  real        model_inputs[MODEL_INPUTS];
+  logic [9:0] plan_list_values[PLANS];
+  string      plan_list_timing[PLANS];
+  real        plan_list_input[PLANS];
+
+  initial begin
+    model_inputs[0] = 0.3;
+    model_inputs[1] = -0.3;
+    model_inputs[2] = -1.3;
+    model_inputs[3] = -1.19;
+    model_inputs[4] = -0.9;
+    model_inputs[5] = -0.45;
+    model_inputs[6] = -0.0123;
+    model_inputs[7] = 0.0;
+    model_inputs[8] = 0.0021;
+    model_inputs[9] = 0.1;
+    model_inputs[10] = 0.377;
+    model_inputs[11] = 0.6;
+    model_inputs[12] = 0.95;
+    model_inputs[13] = 1.19;
+    model_inputs[14] = 1.3;
+
+    plan_list_values[0] = 10'b1010011010;
+    plan_list_timing[0] = "OOOOOOOOOO";
+    plan_list_values[1] = 10'b0101100101;
+    plan_list_timing[1] = "OOOOOOOOOO";
+    plan_list_values[2] = 10'b1111111111;
+    plan_list_timing[2] = "LOOOOOOOOO";
+    plan_list_values[3] = 10'b1111111111;
+    plan_list_timing[3] = "LLLLLLLLLL";
+    plan_list_values[4] = 10'b1011011101;
+    plan_list_timing[4] = "OOONOOJOOR";
+    plan_list_values[5] = 10'b1111111111;
+    plan_list_timing[5] = "NNNNNNNNNN";
+    plan_list_values[6] = 10'b0111111111;
+    plan_list_timing[6] = "ORLOROLONO";
+    plan_list_values[7] = 10'b1111111111;
+    plan_list_timing[7] = "JJJJJJJJJJ";
+    plan_list_values[8] = 10'b1100110011;
+    plan_list_timing[8] = "EOOOOEOOOE";
+    plan_list_values[9] = 10'b1000000000;
+    plan_list_timing[9] = "EMMMMMMMMM";
+    for (int plan = 0; plan < PLANS; plan++) plan_list_input[plan] = 0.0;
+    plan_list_input[9] = 0.0005;
+  end
+
+  task automatic use_model(input real difference);
+    standin = 1'b0;
+    vin_p = vcm + difference / 2;
+    vin_n = vcm - difference / 2;
+  endtask
+
+  task automatic use_standin(input int plan);
+    standin = 1'b1;
+    vin_p = vcm + plan_list_input[plan] / 2;
+    vin_n = vcm - plan_list_input[plan] / 2;
+    plan_values = plan_list_values[plan];
+    plan_timing = plan_list_timing[plan];
+  endtask
+
+  task automatic wait_for_state(input int wanted, input int cycles, input string what);
+    bit seen;
+    seen = 1'b0;
+    for (int cycle = 0; cycle < cycles && !seen; cycle++) begin
+      @(advanced);
+      seen = state == wanted;
+    end
+    check(seen, $sformatf("%s: state %0d not reached within %0d cycles", what, wanted, cycles));
+  endtask
+
+  task automatic release_reset();
+    rst_n = 1'b1;
+    release_time = $realtime;
+    first_after_release = 1'b1;
+  endtask
+
+  initial begin
+    read_parameters();
+    use_model(model_inputs[0]);
+    $display("logic_bench: reset with enable high");
+    repeat (5) @(posedge clk);
+    #3.0 release_reset();
+    wait_for_state(0, 6, "first conversion after reset");
+    back_to_back = 1'b1;
+
+    // convert DC inputs on the model
+    $display("logic_bench: %0d DC inputs on the model", MODEL_INPUTS);
+    for (int index = 1; index < MODEL_INPUTS; index++) begin
+      wait_for_state(15, 17, "model conversion");
+      use_model(model_inputs[index]);
+    end
+
+    // time the stand-in decisions
+    for (int plan = 0; plan < PLANS; plan++) begin
+      wait_for_state(15, 17, "conversion before the stand-in");
+      use_standin(plan);
+      if (plan == 0) begin
+        wait_for_state(0, 1, "first stand-in conversion");
+        $display("logic_bench: %0d conversions on the stand-in comparator", PLANS);
+      end
+    end
+    wait_for_state(15, 17, "stand-in conversion");
+    use_model(-0.7);
+
+    // drop enable during a conversion
+    wait_for_state(7, 17, "conversion before enable falls");
+    $display("logic_bench: enable low in state 7");
+    #5.0;
+    back_to_back = 1'b0;
+    enable = 1'b0;
+    wait_for_state(IDLE, 20, "idle after enable fell");
+    hold_idle = 1'b1;
+    repeat (10) @(advanced);
+    hold_idle = 1'b0;
+    use_model(0.85);
+    #7.0 enable = 1'b1;
+    wait_for_state(0, 6, "conversion after enable rose");
+    back_to_back = 1'b1;
+    wait_for_state(15, 17, "conversion after enable rose");
+    use_model(0.2);
+
+    // reset during a conversion, release with enable low
+    wait_for_state(9, 17, "conversion before reset");
+    $display("logic_bench: reset in state 9, released with enable low");
+    #7.0;
+    back_to_back = 1'b0;
+    rst_n = 1'b0;
+    #40.0 enable = 1'b0;
+    repeat (4) @(advanced);
+    #5.0 release_reset();
+    hold_idle = 1'b1;
+    repeat (10) @(advanced);
+    hold_idle = 1'b0;
+    use_model(-1.1);
+    #3.0 enable = 1'b1;
+    wait_for_state(0, 6, "conversion after enable rose");
+    back_to_back = 1'b1;
+    wait_for_state(15, 17, "conversion after enable rose");
+    use_model(0.04);
+
+    // release reset just before a rising edge
+    wait_for_state(15, 17, "conversion before the last reset");
+    $display("logic_bench: reset released 0.2 ns before a rising edge");
+    back_to_back = 1'b0;
+    @(negedge clk) rst_n = 1'b0;
+    repeat (3) @(advanced);
+    #(PERIOD - 0.21) release_reset();
+    wait_for_state(0, 6, "first conversion after the last reset");
+    back_to_back = 1'b1;
+    wait_for_state(15, 17, "last conversion");
+    @(advanced);
+
+    check(results == MODEL_INPUTS + PLANS + 5, $sformatf("%0d results checked", results));
+    $display("logic_bench: %0d conversions, %0d results, %0d checks", conversions, results, checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  // stop a bench that hangs
+  initial begin
+    repeat (TIMEOUT_CYCLES) @(posedge clk);
+    check(1'b0, $sformatf("bench still running after %0d cycles", TIMEOUT_CYCLES));
+    $fatal(1, "logic_bench: timed out with %0d failures", failures);
+  end
+
+endmodule
