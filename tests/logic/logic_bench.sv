@@ -425,11 +425,14 @@ module logic_bench;
     controls_seen = controls;
   end
 
-  always @(posedge cmp_clk)
+  // Wait for the clk process of the same edge before comparing times.
+  always @(posedge cmp_clk) begin
+    #0;
     if (rst_n === 1'b1 && state != UNCHECKED) begin
       cmp_rises++;
       check($realtime == rise_time, "cmp_clk rose away from the rising edge of clk");
     end
+  end
 
   always @(posedge valid)
     if (rst_n === 1'b1 && state != UNCHECKED) valid_rises++;

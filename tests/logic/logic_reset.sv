@@ -50,17 +50,19 @@ module logic_reset;
   always #(PERIOD / 2) clk = !clk;
 
   // answer each comparison
-  // The decisions alternate so that every control takes both values.
+  // The decisions alternate so that every control takes both values. An
+  // unknown cmp_clk before the first clk edges gets no answer.
   logic next_decision = 1'b1;
 
-  always @(posedge early_cmp_clk) begin
-    #1.2 decision = next_decision;
-    #0.8 ready = 1'b1;
-    next_decision = !next_decision;
-    @(negedge early_cmp_clk);
-    ready = 1'b0;
-    decision = 1'b0;
-  end
+  always @(posedge early_cmp_clk)
+    if (early_cmp_clk === 1'b1) begin
+      #1.2 decision = next_decision;
+      #0.8 ready = 1'b1;
+      next_decision = !next_decision;
+      @(negedge early_cmp_clk);
+      ready = 1'b0;
+      decision = 1'b0;
+    end
 
   // name an output bit
   function automatic string bit_name(input int index);
