@@ -105,8 +105,8 @@ Each testbench takes well under a second of CPU time.
 
 | Run | CPU time |
 |---|---|
-| logic_bench, compile and run | 0.03 s to 0.04 s and 0.18 s to 0.19 s |
-| logic_reset, compile and run | 0.02 s and 0.04 s to 0.05 s |
-| The whole script | 0.48 s |
+| logic_bench, compile and run | 0.03 s to 0.04 s, and 0.18 s to 0.19 s |
+| logic_reset, compile and run | 0.02 s, and 0.03 s to 0.05 s |
+| The whole script, user and system time | 0.43 s to 0.48 s |
 
 The planted fault (tests/faults/logic_control_swap.patch) exchanges ref_p[5] and ref_n[5]. It is applied with `patch -p1` from the project root and needs no build step, because the script compiles the RTL itself.
