@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 
-.PHONY: all netlists logic stress layout test dc signoff crossings clean python-packages
+.PHONY: all netlists logic stress layout test dc signoff crossings plots clean python-packages plot-packages
 
 all: netlists logic stress layout
 
@@ -73,6 +73,15 @@ doc/sar_cdac_layout.png: build/layout/sar_cdac.gds layout/plot_sar_cdac.py
 # install measurement packages
 python-packages:
 	$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy pytest
+
+# install the plotting package
+plot-packages: python-packages
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+
+# plot the datasheet's curves from the last sign-off run
+# Run `make signoff` (or CI) first, because the plots read its run folders.
+plots: plot-packages
+	$(PYTHON) doc/make_plots.py build/signoff/sar_adc --out doc
 
 stress: build/benches/stress_measures.spice
 

@@ -44,9 +44,11 @@ xdut inp inn clk_cmp outp outn vdd_comparator 0 sar_comparator
 cbridge_p outp 0 3f
 cbridge_n outn 0 3f
 xor outp outn 0 0 vdd vdd either sky130_fd_sc_hd__or2_1
-* Use two delay cells, because one leads outp by only 0.35 ns at ff_hot, short of twice the register's setup.
+* Use the top level's three delay cells, which keep outp ahead of ready by the
+* register's setup plus the capture mux of the routed logic.
 xdelay_a either 0 0 vdd vdd either_late sky130_fd_sc_hd__dlygate4sd3_1
-xdelay_b either_late 0 0 vdd vdd ready sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_b either_late 0 0 vdd vdd either_later sky130_fd_sc_hd__dlygate4sd3_1
+xdelay_c either_later 0 0 vdd vdd ready sky130_fd_sc_hd__dlygate4sd3_1
 xbit ready outp vdd 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1
 
 .save v(clk_cmp) v(outp) v(outn) v(ready) v(q) i(vcomparator)

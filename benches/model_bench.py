@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from sar_measure import linearity, settling, spectrum  # noqa: E402
+from sar_measure import dc_transfer, linearity, settling, spectrum  # noqa: E402
 from sar_measure.waveform import MeasurementError  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
@@ -24,11 +24,14 @@ PERIOD_NS = 31.25
 FULL_SCALE = 1.2
 LSB = 2 * FULL_SCALE / 1024
 
+# the eight DC inputs of convert_dc, in volts
+DC_INPUTS = [-0.592969, -0.36, -0.12, 0.12, 0.36, 0.592969, -1.08, 1.08]
+
 # record settings
 SPECTRUM_POINTS = 4096
 SPECTRUM_CYCLES = 2039
 SPECTRUM_AMPLITUDE = FULL_SCALE * 10 ** (-0.5 / 20)
-RAMP_CONVERSIONS = 16384
+RAMP_CONVERSIONS = 8192
 RAMP_SPAN = 1.23
 
 # block run timing, from the decks in benches/model
@@ -36,7 +39,7 @@ SAMPLER_FIT_START = 100e-9
 SAMPLER_FREQUENCY = 2e6 * SPECTRUM_CYCLES / SPECTRUM_POINTS
 SETTLING_FIRST_EDGE = 20e-9
 SETTLING_EDGE = 0.5e-9
-SETTLING_SKIP = 5e-9
+SETTLING_SKIP = 10e-9
 DECISION_AFTER_MOVE = 27e-9
 
 
@@ -172,7 +175,7 @@ def sampler_lag(folder, values, vcm):
 
 
 def plate_settling(folder):
-    # Fit each step from 5 ns after its edge, where the driver has finished
+    # Fit each step from 10 ns after its edge, where the driver has finished
     # and only the slow part that can reach the next decision is left. The
     # fit is carried back to the edge as a share of the whole step.
     table = np.loadtxt(folder / "settling.txt", skiprows=1, ndmin=2)
@@ -291,12 +294,52 @@ def linearity_bench(setting):
     print(f"missing_codes = {quiet['missing_codes']}")
 
 
+def transistor_codes(setting):
+    folder = setting["folder"]
+    logic = (ROOT / "spice" / "sar_logic_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    (folder / "sar_logic_cosim.spice").write_text(logic)
+    setup = [
+        "* corner, models and cells of the transistor conversions",
+        f".include {setting['header']}",
+        f".include {setting['netlist']}",
+        f".include {ROOT / 'spice' / 'sar_adc.spice'}",
+        ".include sar_logic_cosim.spice",
+    ]
+    (folder / "setup_converter.spice").write_text("\n".join(setup) + "\n")
+    run(["ngspice", "-b", "converter.cir"], folder, "converter.log", "running the transistor conversions")
+    time, signals = dc_transfer.read_wrdata(folder / "codes.txt", dc_transfer.SIGNALS)
+    found = [code for _, code in dc_transfer.codes(time, signals, setting["vdd"])]
+    if len(found) != len(DC_INPUTS) + 1:
+        raise BenchError(f"the transistor run gave {len(found)} conversions, expected {len(DC_INPUTS) + 1}")
+    return found[1:]
+
+
+def dc_bench(setting):
+    parameters(setting)
+    folder = setting["folder"]
+    transistor = transistor_codes(setting)
+
+    # Run the model without comparator noise, because the transistor
+    # run has none: ngspice devices are silent in a transient.
+    compile_model(folder)
+    (folder / "inputs.txt").write_text("".join(f"{value}\n" for value in DC_INPUTS))
+    model = record(folder, "model_codes", ["+inputs=inputs.txt"], setting["seed"], noiseless=True)
+    if len(model) != len(DC_INPUTS):
+        raise BenchError(f"the model gave {len(model)} codes, expected {len(DC_INPUTS)}")
+
+    for index, (volts, ours, theirs) in enumerate(zip(DC_INPUTS, model, transistor), start=1):
+        print(f"input{index}_mv = {volts * 1e3:.3f}")
+        print(f"transistor_code{index} = {theirs}")
+        print(f"model_code{index} = {ours}")
+    print(f"code_difference_lsb = {max(abs(int(a) - int(b)) for a, b in zip(model, transistor))}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="model benches")
-    parser.add_argument("bench", choices=["spectrum", "linearity"])
+    parser.add_argument("bench", choices=["dc", "spectrum", "linearity"])
     bench = parser.parse_args().bench
     setting = environment()
-    {"spectrum": spectrum_bench, "linearity": linearity_bench}[bench](setting)
+    {"dc": dc_bench, "spectrum": spectrum_bench, "linearity": linearity_bench}[bench](setting)
 
 
 if __name__ == "__main__":

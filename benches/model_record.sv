@@ -62,8 +62,8 @@ module model_record;
   end
 
   // drive the differential input
-  // The source steps once a clock period, 1 ps ahead of the rising edge at
-  // which the track ends, and gives its slope so the model can carry it on.
+  // The source steps 1 ps ahead of every rising edge that can end a track,
+  // and gives its slope so the model can carry it on to the edge.
   task automatic differential(input real at, output real level, output real slope);
     real phase;
     if (is_sine) begin
@@ -83,11 +83,13 @@ module model_record;
     real level, slope;
     #(PERIOD - 0.001);
     forever begin
-      differential($realtime, level, slope);
-      vin_p = vcm + level / 2;
-      vin_n = vcm - level / 2;
-      slope_p = slope / 2;
-      slope_n = -slope / 2;
+      if (sample || !rst_n) begin
+        differential($realtime, level, slope);
+        vin_p = vcm + level / 2;
+        vin_n = vcm - level / 2;
+        slope_p = slope / 2;
+        slope_n = -slope / 2;
+      end
       #(PERIOD);
     end
   end

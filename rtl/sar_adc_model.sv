@@ -66,6 +66,7 @@ module sar_adc_model (
     noise_scale = 1.0;
     if ($test$plusargs("noiseless")) noise_scale = 0.0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    void'($urandom(seed));
 
     total_p = parasitic_p;
     total_n = parasitic_n;
@@ -148,7 +149,8 @@ module sar_adc_model (
     pending = 0.0;
     for (int k = 0; k < PLATES; k++) begin
       settled += cap_p[k] * (level_p[k] - sampled_p);
-      if (at > moved_p[k]) pending += residue_p[k] * $exp(-(at - moved_p[k]) / settle_tau_p[k]);
+      if (residue_p[k] != 0.0 && at > moved_p[k] && at - moved_p[k] < 40.0 * settle_tau_p[k])
+        pending += residue_p[k] * $exp(-(at - moved_p[k]) / settle_tau_p[k]);
     end
     return vcm + settled / total_p - pending;
   endfunction
@@ -159,7 +161,8 @@ module sar_adc_model (
     pending = 0.0;
     for (int k = 0; k < PLATES; k++) begin
       settled += cap_n[k] * (level_n[k] - sampled_n);
-      if (at > moved_n[k]) pending += residue_n[k] * $exp(-(at - moved_n[k]) / settle_tau_n[k]);
+      if (residue_n[k] != 0.0 && at > moved_n[k] && at - moved_n[k] < 40.0 * settle_tau_n[k])
+        pending += residue_n[k] * $exp(-(at - moved_n[k]) / settle_tau_n[k]);
     end
     return vcm + settled / total_n - pending;
   endfunction
@@ -222,10 +225,19 @@ module sar_adc_model (
     floating = 1'b0;
   end
 
+  // draw unit Gaussian noise
+  // Box-Muller on the seeded uniform generator, which runs many times faster
+  // in Icarus than $dist_normal.
+  function automatic real gaussian();
+    real first, second;
+    first = ($urandom + 1.0) / 4294967297.0;
+    second = $urandom / 4294967296.0;
+    return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
+  endfunction
+
   always @(posedge cmp_clk) begin
     real input_v, wait_ns;
-    input_v = top_n($realtime) - top_p($realtime) - offset
-            + noise_scale * noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    input_v = top_n($realtime) - top_p($realtime) - offset + noise_scale * noise * gaussian();
     wait_ns = delay_1mv + regen_tau * $ln(1.0e-3 / ($abs(input_v) + 1.0e-18));
     if (wait_ns < delay_min) wait_ns = delay_min;
     if (wait_ns > 20.0) wait_ns = 20.0;

@@ -37,6 +37,7 @@ module sar_logic (
   logic [9:0] zero;
   logic [9:0] late;
   logic [9:0] open_bit;
+  logic [9:0] taken_zero;
 
   // synchronise start
   always_ff @(posedge clk or negedge rst_n)
@@ -112,11 +113,15 @@ module sar_logic (
     else late <= late | (active & ~(one | zero));
 
   // drive capacitors
-  // Decision D(k+1) moves capacitor k, and D0 moves nothing.
+  // Decision D(k+1) moves capacitor k, and D0 moves nothing. A ready at the
+  // falling edge can set a bit's one and late together, so a captured 1 wins
+  // and a plate never gets its VREF and ground drivers at once.
+  assign taken_zero = zero | (late & ~one);
+
   assign ref_p = one[9:1];
   assign gnd_n = one[9:1];
-  assign gnd_p = zero[9:1] | late[9:1];
-  assign ref_n = zero[9:1] | late[9:1];
+  assign gnd_p = taken_zero[9:1];
+  assign ref_n = taken_zero[9:1];
 
   // load result
   always_ff @(posedge clk or negedge rst_n)

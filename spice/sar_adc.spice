@@ -93,11 +93,14 @@ xcmp_clock cmp_clk vss vss vdd vdd cmp_clk_b sky130_fd_sc_hd__clkbuf_2
 xcomparator top_n top_p cmp_clk_b outp outn vdd vss sar_comparator
 
 * make ready
-* Two delay cells keep the decision ahead of ready by more than twice the
-* register's setup time. One cell left 0.35 ns at ff_hot.
+* Three delay cells keep the decision ahead of ready by more than the bit
+* register's setup plus its capture mux in the routed logic at the slow
+* corner. One cell left 0.35 ns at ff_hot, and two left the routed logic
+* 0.064 ns short of setup.
 xready_or outp outn vss vss vdd vdd either sky130_fd_sc_hd__or2_1
 xready_delay1 either vss vss vdd vdd ready_mid sky130_fd_sc_hd__dlygate4sd3_1
-xready_delay2 ready_mid vss vss vdd vdd ready sky130_fd_sc_hd__dlygate4sd3_1
+xready_delay2 ready_mid vss vss vdd vdd ready_late sky130_fd_sc_hd__dlygate4sd3_1
+xready_delay3 ready_late vss vss vdd vdd ready sky130_fd_sc_hd__dlygate4sd3_1
 xdecision outp vss vss vdd vdd decision sky130_fd_sc_hd__buf_1
 
 * supply common mode

@@ -52,7 +52,8 @@ Xdut inp inn clock outp outn vdd_comparator 0 sar_comparator
 Xdecision outp 0 0 vdd vdd decision sky130_fd_sc_hd__buf_1
 Xor outp outn 0 0 vdd vdd either sky130_fd_sc_hd__or2_1
 Xdelay_a either 0 0 vdd vdd either_late sky130_fd_sc_hd__dlygate4sd3_1
-Xdelay_b either_late 0 0 vdd vdd ready sky130_fd_sc_hd__dlygate4sd3_1
+Xdelay_b either_late 0 0 vdd vdd either_later sky130_fd_sc_hd__dlygate4sd3_1
+Xdelay_c either_later 0 0 vdd vdd ready sky130_fd_sc_hd__dlygate4sd3_1
 
 .save v(clock) v(outp) v(outn) v(ready) v(xdut.di_p) v(xdut.di_n)
 

@@ -10,11 +10,12 @@ The break-before-make gates of sar_cdac_control do not exclude the case. ref_gat
 
 ## Fix
 
-One possible fix gives a captured 1 priority over the fallback in the drive, so that a ready that beats late decides both the data bit and the plates:
+A captured 1 now has priority over the fallback in the drive (taken_zero in rtl/sar_logic.sv), so a ready that beats late decides both the data bit and the plates:
 
 ```
-assign gnd_p = zero[9:1] | (late[9:1] & ~one[9:1]);
-assign ref_n = zero[9:1] | (late[9:1] & ~one[9:1]);
+assign taken_zero = zero | (late & ~one);
+assign gnd_p = taken_zero[9:1];
+assign ref_n = taken_zero[9:1];
 ```
 
-With this change in a scratch copy of rtl/sar_logic.sv the testbench gives failures = 0, and conversion 25 gives 512. In gates, late can still rise before one inside the window and give a short pulse on gnd_p and ref_n ahead of ref_p and gnd_n, so the fix also needs a gate-level run. The RTL is not changed here, and logic_bench stays failing until the logic is fixed.
+With the change the testbench gives failures = 0 and conversion 25 gives 512 (`python3 tests/logic/run_logic.py`, 2026-12-25). In gates, late can still rise before one inside the window and give a short pulse on gnd_p and ref_n ahead of ref_p and gnd_n. No gate-level run of that window has been made.
