@@ -41,6 +41,7 @@ SETTLING_FIRST_EDGE = 20e-9
 SETTLING_EDGE = 0.5e-9
 SETTLING_SKIP = 10e-9
 DECISION_AFTER_MOVE = 27e-9
+SETTLING_LONGEST = 2
 
 
 class BenchError(Exception):
@@ -177,7 +178,9 @@ def sampler_lag(folder, values, vcm):
 def plate_settling(folder):
     # Fit each step from 10 ns after its edge, where the driver has finished
     # and only the slow part that can reach the next decision is left. The
-    # fit is carried back to the edge as a share of the whole step.
+    # fit is carried back to the edge as a share of the whole step. A drift
+    # slower than twice the window cannot be told from a tail, so it is fitted
+    # with that time constant instead of being carried on for microseconds.
     table = np.loadtxt(folder / "settling.txt", skiprows=1, ndmin=2)
     if table.shape[1] != 3:
         raise BenchError(f"settling.txt has {table.shape[1]} columns")
@@ -190,7 +193,7 @@ def plate_settling(folder):
             edge = SETTLING_FIRST_EDGE + (8 - plate) * PERIOD_NS * 1e-9 + SETTLING_EDGE / 2
             start = edge + SETTLING_SKIP
             stop = edge + PERIOD_NS * 1e-9 - SETTLING_EDGE
-            fit = settling.fit_settling(time, top, start, stop)
+            fit = settling.fit_settling(time, top, start, stop, longest=SETTLING_LONGEST * (stop - start))
             step = fit["final"] - np.interp(edge, time, top)
             if abs(step) < 1e-4:
                 raise BenchError(f"capacitor {plate} of array {side.upper()} moved its top plate by {step * 1e3:.3f} mV")

@@ -40,12 +40,12 @@ def run_folder(run, bench, corner):
 def dc_error(run, output):
     print("plotting the DC error", flush=True)
     fig, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
+    for corner, style in zip(CORNERS, ["o-", "s--", "^:"]):
         values = figures(run_folder(run, "convert_dc", corner) / "post.log")
         inputs = [values[f"input{index}_mv"] for index in range(1, 9)]
         errors = [values[f"error{index}_lsb"] for index in range(1, 9)]
         order = np.argsort(inputs)
-        axis.plot(np.array(inputs)[order], np.array(errors)[order], "o-", label=corner)
+        axis.plot(np.array(inputs)[order], np.array(errors)[order], style, label=corner)
     axis.axhline(2, color="grey", linestyle="--", linewidth=0.8)
     axis.axhline(-2, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("differential input (mV)")

@@ -9,8 +9,8 @@ set units {8 256 7 128 6 64 5 32 4 16 3 8 2 4 1 2 0 1 d 1}
 # driver widths in um, index = capacitor
 set ref_width {8 20 7 10 6 5 5 2.5 4 1.25 3 0.625 2 0.625 1 0.625 0 0.625}
 set gnd_width {8 4 7 2 6 1 5 0.5 4 0.42 3 0.42 2 0.42 1 0.42 0 0.42}
-set vcm_width {8 8 7 4 6 2 5 1 4 0.5 3 0.42 2 0.42 1 0.42 0 0.42}
-set dummy_width 0.42
+set vcm_width {8 8 7 4 6 2 5 2 4 2 3 1 2 1 1 1 0 1}
+set dummy_width 1
 set top_width 16
 
 set bits {8 7 6 5 4 3 2 1 0}

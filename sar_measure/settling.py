@@ -53,11 +53,12 @@ def exponential_fit(elapsed, value, tau):
     return final, step, float(np.dot(residual, residual))
 
 
-def fit_settling(time, value, start, stop):
+def fit_settling(time, value, start, stop, longest=None):
     """Fit value(t) = final + (initial - final) exp(-(t - start) / tau) over start <= t <= stop.
 
     tau is searched from a tenth of the shortest sample spacing in the window to
-    100 windows. A step that settled within the noise before the second sample
+    longest, 100 windows unless given. A drift slower than longest is fitted
+    with tau = longest. A step that settled within the noise before the second sample
     cannot be resolved, and tau is then the upper bound that the data set: the
     largest tau whose squared residual stays within a factor 1 + 4 / (n - 3) of
     the best fit's (about two sigma). A window with no step above the noise
@@ -79,7 +80,10 @@ def fit_settling(time, value, start, stop):
     if spacing.size < 4:
         raise ValueError(f"the window holds only {spacing.size + 1} distinct times")
     shortest = spacing.min() / 10
-    longest = LONGEST_TAU_WINDOWS * (stop - start)
+    if longest is None:
+        longest = LONGEST_TAU_WINDOWS * (stop - start)
+    if not longest > shortest:
+        raise ValueError(f"the longest tau {longest:g} s lies below the shortest {shortest:g} s")
 
     # search a coarse grid in log tau
     decades = np.log10(longest / shortest)

@@ -66,6 +66,21 @@ def test_settled_step_returns_a_bound():
     assert settling.fit_settling(time, value, START, STOP)["tau"] == pytest.approx(0.3e-9, rel=0.05)
 
 
+def test_slow_drift_takes_the_longest_tau():
+    print("checking a 1 us tail in a 25 ns window, bounded to 50 ns, falling and rising")
+    for initial, final in ((0.9, 0.88), (0.88, 0.9)):
+        time, value = step_record(initial, final, 1e-6, 1e-6, seed=9)
+        result = settling.fit_settling(time, value, START, STOP, longest=50e-9)
+        assert result["tau"] == pytest.approx(50e-9)
+        moved = (final - initial) * (1 - np.exp(-(STOP - START) / 1e-6))
+        fitted = (result["final"] - result["initial"]) * (1 - np.exp(-(STOP - START) / 50e-9))
+        assert fitted == pytest.approx(moved, rel=0.05)
+
+    print("checking that a bound below the shortest tau fails")
+    with pytest.raises(ValueError):
+        settling.fit_settling(time, value, START, STOP, longest=1e-15)
+
+
 def test_flat_window_returns_a_bound():
     print("checking a window with no step above the noise")
     time, value = step_record(0.6, 0.6, 1e-9, 1e-6, seed=9)

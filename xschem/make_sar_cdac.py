@@ -18,10 +18,11 @@ UNITS = {8: 256, 7: 128, 6: 64, 5: 32, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1, "d": 1}
 # driver widths in um, index = capacitor
 REF_WIDTH = {8: 20, 7: 10, 6: 5, 5: 2.5, 4: 1.25, 3: 0.625, 2: 0.625, 1: 0.625, 0: 0.625}
 GND_WIDTH = {8: 4, 7: 2, 6: 1, 5: 0.5, 4: 0.42, 3: 0.42, 2: 0.42, 1: 0.42, 0: 0.42}
-VCM_WIDTH = {8: 8, 7: 4, 6: 2, 5: 1, 4: 0.5, 3: 0.42, 2: 0.42, 1: 0.42, 0: 0.42}
+VCM_WIDTH = {8: 8, 7: 4, 6: 2, 5: 2, 4: 2, 3: 1, 2: 1, 1: 1, 0: 1}
+DUMMY_WIDTH = 1
 WHY_REF = "a quarter over its settling size, so a plate at VREF moves like one at ground under the comparator kick"
 WHY_GND = "full vdd of gate drive, a fifth of the pfet width"
-WHY_VCM = "nfet alone conducts at ss_cold, sized there"
+WHY_VCM = "nfet alone conducts at ss_cold, sized there, and no narrower than 1 um, because a minimum device with its source at VCM sits near threshold and in some mismatch samples took tens of ns to return a kicked plate"
 
 FET = ("L={l} W={w} nf={nf} mult=1 ad=\"'int((nf+1)/2) * W/nf * 0.29'\" pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\" "
        "as=\"'int((nf+2)/2) * W/nf * 0.29'\" ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\" nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\" "
@@ -104,9 +105,9 @@ def write_array():
     sheet.text(0, -800, f"VREF pfet: {WHY_REF}. Ground nfet: {WHY_GND}. VCM gate: {WHY_VCM}")
 
     # place dummy and top-plate switches
-    sheet.place("sky130_fd_pr/nfet_01v8.sym", 200, 100, "name=MDN " + fet("nfet_01v8", 0.42),
+    sheet.place("sky130_fd_pr/nfet_01v8.sym", 200, 100, "name=MDN " + fet("nfet_01v8", DUMMY_WIDTH),
                 {"D": "botd", "G": "hold", "S": "vcm", "B": "vss"})
-    sheet.place("sky130_fd_pr/pfet_01v8.sym", 400, 100, "name=MDP " + fet("pfet_01v8", 0.42),
+    sheet.place("sky130_fd_pr/pfet_01v8.sym", 400, 100, "name=MDP " + fet("pfet_01v8", DUMMY_WIDTH),
                 {"S": "vcm", "G": "hold_b", "D": "botd", "B": "vdd"})
     sheet.place("sky130_fd_pr/nfet_01v8.sym", 800, 100, "name=MTN " + fet("nfet_01v8", 16),
                 {"D": "top", "G": "sample_top", "S": "vcm", "B": "vss"})

@@ -162,12 +162,12 @@ C {devices/lab_pin.sym} 920 -580 0 0 {name=l128 lab=bot5}
 C {devices/lab_pin.sym} 880 -550 0 0 {name=l129 lab=gnd_gate5}
 C {devices/lab_pin.sym} 920 -520 0 0 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 920 -550 0 0 {name=l131 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=MVN5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=MVN5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -430 0 0 {name=l132 lab=bot5}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l133 lab=vcm_on5}
 C {devices/lab_pin.sym} 920 -370 0 0 {name=l134 lab=vcm}
 C {devices/lab_pin.sym} 920 -400 0 0 {name=l135 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -250 0 0 {name=MVP5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -250 0 0 {name=MVP5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -280 0 0 {name=l136 lab=vcm}
 C {devices/lab_pin.sym} 880 -250 0 0 {name=l137 lab=vcm_off5}
 C {devices/lab_pin.sym} 920 -220 0 0 {name=l138 lab=bot5}
@@ -182,12 +182,12 @@ C {devices/lab_pin.sym} 1220 -580 0 0 {name=l144 lab=bot4}
 C {devices/lab_pin.sym} 1180 -550 0 0 {name=l145 lab=gnd_gate4}
 C {devices/lab_pin.sym} 1220 -520 0 0 {name=l146 lab=vss}
 C {devices/lab_pin.sym} 1220 -550 0 0 {name=l147 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=MVN4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=MVN4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -430 0 0 {name=l148 lab=bot4}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l149 lab=vcm_on4}
 C {devices/lab_pin.sym} 1220 -370 0 0 {name=l150 lab=vcm}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l151 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -250 0 0 {name=MVP4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -250 0 0 {name=MVP4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -280 0 0 {name=l152 lab=vcm}
 C {devices/lab_pin.sym} 1180 -250 0 0 {name=l153 lab=vcm_off4}
 C {devices/lab_pin.sym} 1220 -220 0 0 {name=l154 lab=bot4}
@@ -202,12 +202,12 @@ C {devices/lab_pin.sym} 1520 -580 0 0 {name=l160 lab=bot3}
 C {devices/lab_pin.sym} 1480 -550 0 0 {name=l161 lab=gnd_gate3}
 C {devices/lab_pin.sym} 1520 -520 0 0 {name=l162 lab=vss}
 C {devices/lab_pin.sym} 1520 -550 0 0 {name=l163 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=MVN3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=MVN3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -430 0 0 {name=l164 lab=bot3}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l165 lab=vcm_on3}
 C {devices/lab_pin.sym} 1520 -370 0 0 {name=l166 lab=vcm}
 C {devices/lab_pin.sym} 1520 -400 0 0 {name=l167 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -250 0 0 {name=MVP3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -250 0 0 {name=MVP3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -280 0 0 {name=l168 lab=vcm}
 C {devices/lab_pin.sym} 1480 -250 0 0 {name=l169 lab=vcm_off3}
 C {devices/lab_pin.sym} 1520 -220 0 0 {name=l170 lab=bot3}
@@ -222,12 +222,12 @@ C {devices/lab_pin.sym} 1820 -580 0 0 {name=l176 lab=bot2}
 C {devices/lab_pin.sym} 1780 -550 0 0 {name=l177 lab=gnd_gate2}
 C {devices/lab_pin.sym} 1820 -520 0 0 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 1820 -550 0 0 {name=l179 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=MVN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=MVN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -430 0 0 {name=l180 lab=bot2}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l181 lab=vcm_on2}
 C {devices/lab_pin.sym} 1820 -370 0 0 {name=l182 lab=vcm}
 C {devices/lab_pin.sym} 1820 -400 0 0 {name=l183 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -250 0 0 {name=MVP2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -250 0 0 {name=MVP2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -280 0 0 {name=l184 lab=vcm}
 C {devices/lab_pin.sym} 1780 -250 0 0 {name=l185 lab=vcm_off2}
 C {devices/lab_pin.sym} 1820 -220 0 0 {name=l186 lab=bot2}
@@ -242,12 +242,12 @@ C {devices/lab_pin.sym} 2120 -580 0 0 {name=l192 lab=bot1}
 C {devices/lab_pin.sym} 2080 -550 0 0 {name=l193 lab=gnd_gate1}
 C {devices/lab_pin.sym} 2120 -520 0 0 {name=l194 lab=vss}
 C {devices/lab_pin.sym} 2120 -550 0 0 {name=l195 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -400 0 0 {name=MVN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -400 0 0 {name=MVN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -430 0 0 {name=l196 lab=bot1}
 C {devices/lab_pin.sym} 2080 -400 0 0 {name=l197 lab=vcm_on1}
 C {devices/lab_pin.sym} 2120 -370 0 0 {name=l198 lab=vcm}
 C {devices/lab_pin.sym} 2120 -400 0 0 {name=l199 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -250 0 0 {name=MVP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -250 0 0 {name=MVP1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -280 0 0 {name=l200 lab=vcm}
 C {devices/lab_pin.sym} 2080 -250 0 0 {name=l201 lab=vcm_off1}
 C {devices/lab_pin.sym} 2120 -220 0 0 {name=l202 lab=bot1}
@@ -262,23 +262,23 @@ C {devices/lab_pin.sym} 2420 -580 0 0 {name=l208 lab=bot0}
 C {devices/lab_pin.sym} 2380 -550 0 0 {name=l209 lab=gnd_gate0}
 C {devices/lab_pin.sym} 2420 -520 0 0 {name=l210 lab=vss}
 C {devices/lab_pin.sym} 2420 -550 0 0 {name=l211 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=MVN0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=MVN0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -430 0 0 {name=l212 lab=bot0}
 C {devices/lab_pin.sym} 2380 -400 0 0 {name=l213 lab=vcm_on0}
 C {devices/lab_pin.sym} 2420 -370 0 0 {name=l214 lab=vcm}
 C {devices/lab_pin.sym} 2420 -400 0 0 {name=l215 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -250 0 0 {name=MVP0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -250 0 0 {name=MVP0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 -280 0 0 {name=l216 lab=vcm}
 C {devices/lab_pin.sym} 2380 -250 0 0 {name=l217 lab=vcm_off0}
 C {devices/lab_pin.sym} 2420 -220 0 0 {name=l218 lab=bot0}
 C {devices/lab_pin.sym} 2420 -250 0 0 {name=l219 lab=vdd}
-T {VREF pfet: a quarter over its settling size, so a plate at VREF moves like one at ground under the comparator kick. Ground nfet: full vdd of gate drive, a fifth of the pfet width. VCM gate: nfet alone conducts at ss_cold, sized there} 0 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MDN L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {VREF pfet: a quarter over its settling size, so a plate at VREF moves like one at ground under the comparator kick. Ground nfet: full vdd of gate drive, a fifth of the pfet width. VCM gate: nfet alone conducts at ss_cold, sized there, and no narrower than 1 um, because a minimum device with its source at VCM sits near threshold and in some mismatch samples took tens of ns to return a kicked plate} 0 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MDN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l220 lab=botd}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l221 lab=hold}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l222 lab=vcm}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l223 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MDP L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MDP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 70 0 0 {name=l224 lab=vcm}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l225 lab=hold_b}
 C {devices/lab_pin.sym} 420 130 0 0 {name=l226 lab=botd}

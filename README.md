@@ -4,7 +4,7 @@ This IP is a 10-bit, 2 MS/s differential successive-approximation ADC on SKY130 
 
 ```
  vin_p ─[sar_bootstrap]─ bot_p* ─[sar_cdac P]─ top_p ─┐
-                                                      ├─[sar_comparator]─ outp, outn ─[OR, 2 delay cells]─ ready
+                                                      ├─[sar_comparator]─ outp, outn ─[OR, 3 delay cells]─ ready
  vin_n ─[sar_bootstrap]─ bot_n* ─[sar_cdac N]─ top_n ─┘                  outp ─ decision
  vcm_in ─[sar_vcm_buffer]─ vcm (VCM switches and top-plate switches of both arrays)
  clk ─[kit clock buffer]─[sar_logic]─ sample, boost, hold, cmp_clk, ref/gnd controls ─[kit buffers]─ arrays
@@ -79,7 +79,7 @@ The guide 'Design review' in the doc folder lists the findings of the design rev
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Yosys, Magic, netgen, KLayout, Python 3 with NumPy, SciPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run signoff/sar_adc.toml` judges every row of the specification at every corner, and `signoff run signoff/sar_cdac.toml` checks the drawn CDAC. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
+The project needs ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, SciPy and pytest (and Matplotlib for `make plots`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run signoff/sar_adc.toml` judges every row of the specification at every corner, and `signoff run signoff/sar_cdac.toml` checks the drawn CDAC. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
 ## Getting started
 
@@ -104,10 +104,11 @@ make test
 | xschem | Leaf-cell schematics; `make_sar_cdac.py` writes `sar_cdac.sch` and `sar_cdac_control.sch` |
 | layout | Magic script of the drawn CDAC and its KLayout plot script |
 | spice | Top level and the d_cosim wrapper of the logic |
-| rtl | Conversion logic, the d_cosim build script and the gate-netlist converter |
-| benches | ngspice testbenches, and the writer of the gate-oxide stress measures |
-| sar_measure | Measurement code (codes, DC error, offset) |
-| tests | pytest tests of the measurement code, with their cases |
+| rtl | Conversion logic, the real-number model, the d_cosim build script and the gate-netlist converter |
+| benches | ngspice testbenches, the writer of the gate-oxide stress measures, and the model benches (`model_bench.py`, its block decks in `benches/model` and the record testbench) |
+| flow | OpenROAD-flow-scripts configuration, constraints and run script of the logic |
+| sar_measure | Measurement code (codes, DC error, offset, loop gain, spectrum, code density, settling and sampler fits) |
+| tests | pytest tests of the measurement code, the logic testbench and reset test (tests/logic), test cases and planted faults |
 | signoff | Sign-off configurations, the copy of the locked limits and the pending list |
 | crossings | Configuration of the crossings of the operating ranges, run by `make crossings` outside CI |
-| doc | Design review, block notes and design-failure notes |
+| doc | Datasheet, design review, block guides, design-failure notes and the plot script |

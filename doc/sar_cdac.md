@@ -28,8 +28,8 @@ Every length is 0.15 um, and every finger is at most 2 um wide.
 |---|---|---|
 | VREF pfet | 20, 10, 5, 2.5, 1.25, then 0.625 | A quarter over its settling size, so a plate at VREF moves like one at ground under the comparator kick |
 | Ground nfet | 4, 2, 1, 0.5, then 0.42 | Full vdd of gate drive, a fifth of the pfet |
-| VCM nfet and pfet | 8, 4, 2, 1, 0.5, then 0.42 | The nfet alone conducts at ss_cold, sized there |
-| Dummy VCM switch | 0.42 each | One unit |
+| VCM nfet and pfet | 8, 4, 2, 2, 2, then 1 | The nfet alone conducts at ss_cold, sized there, and no narrower than 1 (note 'VCM switches of the small capacitors near threshold at ss_cold') |
+| Dummy VCM switch | 1 each | One unit, as wide as capacitor 0's |
 | Top-plate switch | 16 each | 2 ns at ss_cold, where its pfet is off |
 
 ## Layout

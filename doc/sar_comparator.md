@@ -41,7 +41,7 @@ The wire loads CW0 to CW14 are estimates until the cell is drawn. CW14 (40 fF) s
 
 ## Testbenches
 
-The comparator testbench loads the inputs with both CDACs in their sampled state and the outputs with the kit OR, the two delay cells and the result register. It steps the input between -1.2 mV and +1.2 mV over three decisions. You can run it with:
+The comparator testbench loads the inputs with both CDACs in their sampled state and the outputs with the kit OR, the three delay cells and the result register. It steps the input between -1.2 mV and +1.2 mV over three decisions. You can run it with:
 
 ```
 signoff sim signoff/sar_adc.toml comparator --corner ss_cold

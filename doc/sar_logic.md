@@ -55,7 +55,7 @@ With enable held high the conversions follow each other every 16 cycles (2 MS/s)
 
 The comparator gets the first half of the cycle. A ready that rises while clk is high writes decision into one or zero for the active bit. At the falling edge, a bit still without a decision is set in late, which drives gnd_p and ref_n as a 0 would and closes the bit to any later ready. A late ready, a runt after the falling edge or no ready at all therefore gives a 0 for that bit, and the conversion still ends in state 15.
 
-Note that a ready that rises at the falling edge itself sets both one and late in the present RTL. The capacitor then gets its VREF and ground controls at once on both arrays, and data does not match the plates. The note 'Ready at the falling edge drives a plate to VREF and ground' gives the failing case, and the logic testbench reports it until it is fixed.
+A ready that rises at the falling edge itself can set both one and late for the same bit. A captured 1 then wins in the drive (taken_zero = zero | (late & ~one)), so the capacitor never gets its VREF and ground controls at once and data matches the plates. The note 'Ready at the falling edge drives a plate to VREF and ground' gives the failing case found before the fix.
 
 ## Testbenches
 
@@ -90,16 +90,18 @@ The reset test (tests/logic/logic_reset.sv) holds two copies of sar_logic with e
 
 ## Results
 
-These figures come from `python3 tests/logic/run_logic.py` and from `signoff sim signoff/sar_adc.toml logic --corner tt`, both run on 2026-12-25 with Icarus Verilog 13.0. The two gave the same figures.
+These figures come from `python3 tests/logic/run_logic.py` and from `signoff sim signoff/sar_adc.toml logic --corner tt`, both run on 2026-12-25 with Icarus Verilog 13.0 on the RTL with the priority of a captured 1. The two gave the same figures.
 
 | Figure | Limit | Value |
 |---|---|---|
-| failures (logic_bench) | 0 | 59 (not met), every one from the two conversions with a ready at the falling edge |
+| failures (logic_bench) | 0 | 0 |
 | unknown_outputs (logic_reset) | 0 | 0, 432 instants of 51 output bits |
-| failures with tests/faults/logic_control_swap.patch applied | more than 0 | 631 |
+| failures with tests/faults/logic_control_swap.patch applied | more than 0 | 613 |
 | Conversions checked by logic_bench | | 30 with data, 7808 checks |
 
-The failing conversions are 24 (decisions 1100110011 with D9, D4 and D0 at the edge) and 25 (D9 = 1 at the edge, then the model, at +0.5 mV). Conversion 25 gives code 768 where the ideal code is 512. Every other check passes.
+Before the fix, the same testbench gave 59 failures, every one from conversions 24 and 25, which have a ready at the falling edge. Conversion 25 then gave code 768 where the ideal code is 512.
+
+The routed logic from `flow/run_flow.py` (the command bench logic_flow) closes with 0.036 ns of setup slack at the slow corner (ss, 1.60 V, -40 C), 0.207 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), both with a 5% derate, and no routing violation (2026-12-25). The note 'Decision path at zero setup margin in the flow' gives the history of the setup path.
 
 Each testbench takes well under a second of CPU time.
 

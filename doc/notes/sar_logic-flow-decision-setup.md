@@ -30,8 +30,8 @@ Each line is a complete flow run of 2026-12-25, timed at the slow corner.
 
 Resizing the mux by hand on the first routed design did not help (mux2_1 -0.360, mux2_2 -0.254, mux2_8 -0.407, against -0.239 for mux2_4 under an earlier lead of 0.63 ns). The same design timed with other slow libraries gave -0.029 ns (ss, 1.60 V, 100 C) and 0.033 ns (ss, 1.76 V, -40 C), which shows why the slow corner is ss at 1.60 V and -40 C.
 
-## Fix and what is left
+## Fix
 
-The flow keeps SKIP_GATE_CLONING = 1, and the committed run gives 0.008 ns. The port buffers stay the flow's own choice (clkdlybuf4s15_1), because buf_2 port buffers moved the placement and lost 38 ps on this path.
+The vector form of the capture registers and the priority of a captured 1 (note 'Ready at the falling edge drives a plate to VREF and ground') changed the netlist, and the same flow settings then gave -0.064 ns. A third dlygate4sd3_1 was put in the ready chain of the top level. The comparator testbench gives a lead of 1.088 ns at ss_cold and 0.947 ns at ff_hot with it (2026-12-25, schematic), so the SDC now gives decision a 0.9 ns lead at the port. The flow then closes at 0.036 ns of setup slack at the slow corner and 0.207 ns of hold slack at the fast corner, with no routing violation (`signoff sim signoff/sar_adc.toml logic_flow --corner tt`, 2026-12-25). The placer now puts three buffers on the decision fan-out, which takes most of the added lead. The flow keeps SKIP_GATE_CLONING = 1 and its own port buffers.
 
-The margin of 8 ps is smaller than the spread between these runs, so the path remains a risk. Either of two changes outside the flow gives it real margin. A third dlygate4sd3_1 in the ready chain of the top level adds about 0.3 ns of lead at ff_hot and more at ss_cold, and moves ready and the capacitor switching later by the same amount, inside the bit cycle's 3 ns budget. Alternatively, the RTL can take the enable mux off the decision path (for example, one kit clock gate per bit on ready), which removes about 0.67 ns from it.
+The margin stays below the 25 ps that `signoff help closing` gives as the spread between the flow and sign-off on a small block, plus about 10 ps. Taking the enable mux off the decision path in the RTL (one kit clock gate per bit on ready) would remove about 0.67 ns from the path and was not tried.

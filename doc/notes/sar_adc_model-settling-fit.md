@@ -1,0 +1,11 @@
+# Settling fit from the half-way point
+
+The first settling fit took each capacitor's step from the moment the top plate had moved half way and fitted one exponential over the rest of the clock period. Over ten samples at ss_cold the time constant of one capacitor jumped between 0.1 ns and 4.8 ns, the fitted driver delay was often clamped at zero, and the residue 27 ns after capacitor 8 ranged from 0.004 mV to 1.9 mV (model_linearity, 2026-12-25). The sample with 1.9 mV gave a DNL of 0.67 LSB where the others gave 0.28 to 0.36 LSB.
+
+## Cause
+
+The top plate's step is not one exponential. The driver moves it within 3 ns with an overshoot of about 50 mV, and a slow tail follows. At ss_cold, top_p after capacitor 8 was still falling by about 0.3 mV/ns 27 ns after the edge (settling.cir, sample 1). A least-squares fit from the half-way point is ruled by the fast edge and the overshoot, and the tail, which is all the next decision sees, decides nothing.
+
+## Fix
+
+The fit now starts 10 ns after the edge, where only the tail is left, and the model takes the tail's time constant and its share of the step carried back to the edge. The model then reproduces the top plate where the decisions are made, and not in the first nanoseconds after a move.
