@@ -22,7 +22,6 @@ SOURCES = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "sar_adc_model.sv", ROO
 PLATES = ["8", "7", "6", "5", "4", "3", "2", "1", "0", "d"]
 PERIOD_NS = 31.25
 FULL_SCALE = 1.2
-LSB = 2 * FULL_SCALE / 1024
 
 # the eight DC inputs of convert_dc, in volts
 DC_INPUTS = [-0.592969, -0.36, -0.12, 0.12, 0.36, 0.592969, -1.08, 1.08]
@@ -237,9 +236,11 @@ def parameters(setting):
             file.write(f"{name} {value:.9g}\n")
 
     # report the block figures
+    # Offset and noise are referred to the converter's input through the
+    # top plate's attenuation, as the offset bench measures them.
     attenuation = sum(model[f"cap_p{slot}"] for slot in range(10)) / values["top_p"]
     print(f"comparator_offset_mv = {model['offset'] / attenuation * 1e3:.4f}")
-    print(f"comparator_noise_mv = {model['noise'] * 1e3:.4f}")
+    print(f"comparator_noise_mv = {model['noise'] / attenuation * 1e3:.4f}")
     print(f"comparator_integration_ns = {integration_ns:.3f}")
     print(f"comparator_delay_1mv_ns = {model['delay_1mv']:.3f}")
     for side in "pn":
@@ -257,7 +258,7 @@ def compile_model(folder):
 
 
 def record(folder, name, arguments, seed, noiseless=False):
-    options = [f"+parameters=model.par", f"+codes={name}.txt", f"+seed={seed}", *arguments]
+    options = ["+parameters=model.par", f"+codes={name}.txt", f"+seed={seed}", *arguments]
     if noiseless:
         options.append("+noiseless")
     run(["vvp", "-n", "record.vvp", *options], folder, f"{name}.log", f"recording {name}")

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Twelve findings (R1 to R12) came from that review, two more cases (S1, S2) from a second reading of the plan, and R13 to R24 from a review of the first whole converter. Each row gives the failing case, its severity, the fix, the test or run that covers it, and its result so far.
 
-Results come from the CI run of 2026-12-25 on a clean clone, in which every converter bench simulates the extracted CDAC and the schematics of the other blocks, unless the row names another run. Rows that belong to later work (the model, the logic bench and the flow) say so.
+Results come from the last CI run of 2026-12-25 on a clean clone (README, Run times), in which every converter bench and every model block run simulates the extracted CDAC and the schematics of the other blocks, unless the row names another run.
 
 Findings of the first review
 ----------------------------
@@ -22,8 +22,8 @@ Findings of the first review
      - Read as "each state switches the capacitor of the bit just decided", D8 is compared against the same zero threshold as D9, and +0.3 V converts to about 832 instead of 640.
      - High
      - Decision D(k+1) sets capacitor k; D9 switches capacitor 8 in state 5; D0 switches nothing.
-     - convert_dc at tt (eight inputs within ±2 LSB). The logic bench that checks the control vector after each decision is later work.
-     - Met: 1.000 LSB at tt, 1.012 LSB at ss_cold and 1.012 LSB at ff_hot. The first run missed at 2.80 LSB, from the comparator kick (note 'Comparator kick turned into a gain error'), and the first run on the extracted CDAC at 2.20 LSB, from a kick cancel sized on the schematic (note 'Comparator kick over-cancelled on the extracted CDAC').
+     - convert_dc at tt (eight inputs within ±2 LSB); the logic testbench (tests/logic/logic_bench.sv, row logic_bench) checks the control vector after every decision, including exactly ref_p[8] and gnd_n[8] after D9 = 1 and nothing after D0.
+     - Met: convert_dc gives 1.000 LSB at tt, 1.000 LSB at ss_cold and 1.002 LSB at ff_hot. The logic testbench gives 0 failures over 30 conversions and 7808 checks, and 613 with the planted swap of one bit's controls (tests/faults/logic_control_swap.patch). Earlier convert_dc runs: The first run missed at 2.80 LSB, from the comparator kick (note 'Comparator kick turned into a gain error'), and the first run on the extracted CDAC at 2.20 LSB, from a kick cancel sized on the schematic (note 'Comparator kick over-cancelled on the extracted CDAC').
    * - R2
      - The FVF loop runs through M1 as a common-gate stage; a break at M1's gate finds no crossing or a meaningless one.
      - High
@@ -40,44 +40,44 @@ Findings of the first review
      - ready clocks a register whose data is outp one gate away; at ss_cold the setup eats the margin, and bridges default to 1 ns delays.
      - High
      - Two kit delay cells after the OR; the fallback is a separate path; every bridge and d_cosim delay is set explicitly.
-     - comparator prints ready_lead_ns at ss_cold and ff_hot (project row ready_lead, at least 0.36 ns); convert_dc converts +0.9 FS; the power bench checks its gate-level codes. The flow's timing of ready is later work.
-     - ready_lead_ns 0.78 ns (ss_cold) and 0.65 ns (ff_hot). convert_dc converts +0.9 FS to 972 at tt, ss_cold and ff_hot. The power bench's gate-level codes are 665 and 358, -0.19 LSB and 0.01 LSB from their inputs.
+     - comparator prints ready_lead_ns at ss_cold and ff_hot (project row ready_lead, at least 0.36 ns); convert_dc converts +0.9 FS; the power bench checks its gate-level codes; the flow times ready as a clock against the decision (rows logic_setup_slack and logic_hold_slack).
+     - ready_lead_ns 1.090 ns (ss_cold) and 0.947 ns (ff_hot); the routed logic closes with 0.036 ns of setup slack at the slow corner and 0.207 ns of hold slack at the fast corner. convert_dc converts +0.9 FS to 972 at tt, ss_cold and ff_hot, and the power bench's gate-level codes are 665 and 358, -0.19 LSB and 0.05 LSB from their inputs. A third delay cell was added after the routed logic missed setup on the decision path by 0.064 ns with two (note 'Decision path at zero setup margin in the flow'). With two cells the lead was 0.78 ns (ss_cold) and 0.65 ns (ff_hot). convert_dc converts +0.9 FS to 972 at tt, ss_cold and ff_hot. The power bench's gate-level codes are 665 and 358, -0.19 LSB and 0.01 LSB from their inputs.
    * - R5
      - cap_mim_m3_1 mismatch is 2.8 %·µm, so a 2 µm unit has 1.42 % sigma, six times the plan's figure.
      - Medium
      - The plan's numbers restated; the unit stays 2 µm.
      - The model's capacitor run, model_linearity and model_spectrum per sample.
-     - Later work: the model is not built yet.
+     - The kit's model does not draw 1.42 %. Its cap_mim_m3_1 takes a sigma of 0.47 %·µm divided by the side (sw_mm_cmim in the kit's parameters), 0.24 % for this unit, and the model's capacitor runs agree: over ten samples at tt capacitor 8 is 2553 fF with a sigma of 0.34 fF (0.013 %, 0.24 % over the square root of 256). The unit stays 2 µm. DNL is at most 0.41 LSB (tt), 0.41 LSB (ss_cold) and 0.49 LSB (ff_hot) over ten samples each, and the record's hit count (about 8 a code) sets much of that.
    * - R6
      - At ff_hot a plate left at ground sees the boosted gate at vin + 0.85 VDD = 2.8 V when tracking starts.
      - High
      - State 15 parks every plate at VCM; the boost is applied one cycle after sample.
      - convert_dc prints stress_v at every corner after a -0.9 FS then +0.9 FS pair (project row gate_stress).
-     - Met at tt (1.864 V) and ss_cold (1.842 V). Not met at ff_hot (2.039 V), listed in the pending list (R13 and R15). The track start closes the top plates before the bottom plates leave VCM (note 'Floating plates at the track start kick the boosted gate').
+     - Met at tt (1.864 V) and ss_cold (1.845 V). Not met at ff_hot (2.039 V), listed in the pending list (R13 and R15). The track start closes the top plates before the bottom plates leave VCM (note 'Floating plates at the track start kick the boosted gate').
    * - R7
      - With no idle state the first track starts from uncharged boost capacitors, so the zero-input code measures start-up.
      - Medium
      - Reset and enable low hold an idle state; every whole-converter bench throws away its first conversion; the power bench averages conversions 2 and 3.
-     - convert_dc prints the warm-up code beside the zero-input code. The logic bench's idle-state check is later work.
-     - Warm-up code 512 and zero-input code 512 at tt, ss_cold and ff_hot. The first whole-converter run also showed that the VCM buffer needs a power-up time; the rigs release reset 540 ns after the supply ramp starts, and vcm_startup holds the buffer to 2000 ns (1222 ns at ss_cold).
+     - convert_dc prints the warm-up code beside the zero-input code; the logic testbench checks the idle state with rst_n low and with enable low and the first track at least one cycle after rst_n rises; the reset test (row logic_reset) counts unknown outputs.
+     - Warm-up code 512 and zero-input code 512 at tt, ss_cold and ff_hot. The logic testbench passes its idle and first-cycle checks, and the reset test finds no unknown output at 432 instants of 51 bits. The first whole-converter run also showed that the VCM buffer needs a power-up time; the rigs release reset 540 ns after the supply ramp starts, and vcm_startup holds the buffer to 2000 ns (1222 ns at ss_cold).
    * - R8
      - Once the CDAC is drawn, the capacitor 7 fault patches only the schematic and is no longer caught.
      - Medium
      - The fault also patches the layout script.
-     - The fault caught before and after the layout key is set.
-     - Later work: the fault waits for the model. The layout script and the generator each hold the number of units of capacitor 7 on one line (R22).
+     - The fault capacitor7_127_units (one patch to the generator, both generated schematics and the layout script), aimed at the project row dnl_nominal (model_linearity at tt, no mismatch sample), in CI.
+     - Caught in CI: with capacitor 7 built from 127 units in the generator, both schematics and the layout script, the build and LVS stay clean and dnl_nominal reads 1.178 LSB against 0.9 (2 missing codes on the noiseless pass). Every bench now reads the extracted array, so the catch is the one after the layout key is set; the schematic alone was not run with the fault.
    * - R9
      - An untrimmed offset of 7.5 mV clips a full-scale tone by 3 LSB and SNDR falls to 55.8 dB.
      - Medium
      - Tone at -0.5 dBFS; offset budgeted below 5 mV sigma.
      - model_spectrum prints each sample's offset and its code range.
-     - Later work: the model. The offset bench runs now (offset_sigma, a stretch row): 2.32 mV sigma over 8 mismatch samples at tt, below the 5 mV budget. The offset counts in steps of one LSB (2.34 mV), so 8 samples read it coarsely; with the 4 µm kick cancel and the CDAC schematic two draws of 8 gave 4.76 mV and 3.25 mV (note 'Comparator input pair over 1.98 V at full scale').
+     - Each model_spectrum sample prints its offset and code range. Over the thirty records at 125 C and 1.62 V the offsets run from -5.24 mV to +8.93 mV, and the codes from 22 to 999, so no record reaches 0 or 1023. The offset bench (offset_sigma, a stretch row): 2.32 mV sigma over 8 mismatch samples at tt, below the 5 mV budget. The offset counts in steps of one LSB (2.34 mV), so 8 samples read it coarsely; with the 4 µm kick cancel and the CDAC schematic two draws of 8 gave 4.76 mV and 3.25 mV (note 'Comparator input pair over 1.98 V at full scale').
    * - R10
      - A pfet_01v8 input pair at ss_cold runs in weak inversion and cannot decide 1.2 mV in 3 ns.
      - High
      - pfet_01v8_lvt input pair; drivers and VCM switch sized at ss_cold.
      - comparator_decision at ss_cold; convert_dc at ss_cold.
-     - 1.45 ns at ss_cold against 3 ns. convert_dc at ss_cold: 1.012 LSB.
+     - 1.45 ns at ss_cold against 3 ns. convert_dc at ss_cold: 1.000 LSB.
    * - R11
      - Whole-converter transients of 5 to 11 CPU minutes each push CI to 35 to 53 minutes.
      - Medium
@@ -108,19 +108,19 @@ Cases of the second reading
      - Capacitor 8 settling too slowly (8 ns instead of 4 ns at ss_cold) loses 11 LSB, but eight inputs spread evenly from -0.9 to +0.9 FS all sit 137 mV or more from the D8 thresholds at ±0.6 V, and the model has no settling term.
      - High
      - Two of the eight DC inputs sit 3 LSB inside ±0.5 FS (±0.592969 V). Each capacitor's settling, simulated with its drivers and the VCM buffer at the same corner, becomes a term of the model.
-     - convert_dc carries the two inputs at every corner. The settling term is part of the model, later work, listed in the pending list.
-     - Inputs built since the first converter and run at every corner (errors of 0.002 LSB and -1.000 LSB at tt); the model's settling term is not built yet and stands in the pending list.
+     - convert_dc carries the two inputs at every corner; settling.cir steps every capacitor of both arrays with its drivers and the VCM buffer at the bench's corner and sample, and the model carries each tail; model_dc compares model and transistor codes on the same eight inputs.
+     - The model carries every capacitor's settling tail, fitted from 10 ns after its step. The first runs found a real slow tail at ss_cold: the VCM switches of capacitors 4 to 0 were minimum devices near threshold and returned a kicked plate in tens of ns in some samples (up to 7.6 mV on the top plate 27 ns after capacitor 8). They were widened to 2 µm and 1 µm (note 'VCM switches of the small capacitors near threshold at ss_cold'), and the residue is now at most 1.04 mV at ss_cold and 0.05 mV at tt over ten samples. model_dc agrees with the transistors within 1 LSB at tt and ff_hot and exactly at ss_cold, and convert_dc gives 0.002 LSB and -1.000 LSB on the two inputs at tt.
    * - S2
      - At ff_hot with vin = 1.2 V, a plate parked at 0.6 V sees 2.28 V across the switch oxide, yet no row holds stress_v and the plan has no second phase for the boost.
      - High
      - sar_bootstrap has a boost input and sar_logic drives it one cycle after sample; the project row gate_stress holds stress_v to 1.98 V at every corner with a full-scale input.
      - convert_dc, row gate_stress, at tt, ss_cold and ff_hot.
-     - Boost built, row built. stress_v is met at tt (1.864 V) and ss_cold (1.842 V), and not met at ff_hot (2.039 V), where it stands in the pending list (R13, R15).
+     - Boost built, row built. stress_v is met at tt (1.864 V) and ss_cold (1.845 V), and not met at ff_hot (2.039 V), where it stands in the pending list (R13, R15).
 
 Findings of the review of the first converter
 ---------------------------------------------
 
-These findings came from reading the netlists, the notes and the pending list of the first whole converter, and from rerunning its benches. R20, R22 and R24 concern the model and its planted fault, which are later work.
+These findings came from reading the netlists, the notes and the pending list of the first whole converter, and from rerunning its benches. R20, R22 and R24 concern the model and its planted fault.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +137,7 @@ These findings came from reading the netlists, the notes and the pending list of
      - High
      - The body reset is ordered inside sar_bootstrap by its own nodes, so the order of the boost and sample edges at the hold no longer matters.
      - convert_dc at tt, ss_cold and ff_hot (row gate_stress).
-     - Met at tt and ss_cold: the bootstrap cells reach 1.864 V and 1.842 V. The body reset now follows the sample edge through a latch inside the cell, so the order of boost and sample at the hold no longer matters (note 'Body reset ahead of the gate pulldown at the hold', six latch versions recorded). At ff_hot the hold no longer sets the peak (R15).
+     - Met at tt and ss_cold: the bootstrap cells reach 1.864 V and 1.845 V. The body reset now follows the sample edge through a latch inside the cell, so the order of boost and sample at the hold no longer matters (note 'Body reset ahead of the gate pulldown at the hold', six latch versions recorded). At ff_hot the hold no longer sets the peak (R15).
    * - R14
      - At ff_hot a top plate dips below ground at the hold of a full-scale input, and the comparator's pfet_01v8_lvt pair, with its n-well on vdd, sees 2.006 V from gate to well.
      - High
@@ -155,7 +155,7 @@ These findings came from reading the netlists, the notes and the pending list of
      - Medium
      - A make target outside CI (``make crossings``) runs comparator, vcm_loop, vcm_step and bootstrap at five crossings of the ranges, recorded in the guide 'Crossings of the operating ranges'.
      - ``make crossings``.
-     - Run on 2026-12-25 with the extracted CDAC. Every row holds at the five crossings except the bootstrap figures at ff_hot_passives_high (2.024 V and 2.042 V on its latch), which have the cause of R15 and stand under gate_stress. The array's tracking constant is 2.05 ns at ss_hot_low, listed in the pending list for the model.
+     - Run on 2026-12-25 with the extracted CDAC. Every row holds at the five crossings except the bootstrap figures at ff_hot_passives_high (2.024 V, and 2.039 V on its latch, in the run on the final cells), which have the cause of R15 and stand under gate_stress. The bootstrap testbench's array tracking constant is 2.05 ns at ss_hot_low, and the model's sampler run fits a lag of 0.24 ns at the same conditions (R20). The crossings were run again on the final cells the same day (guide 'Crossings of the operating ranges').
    * - R17
      - The CDAC schematic is written by a script but does not say so, nothing checks that the committed schematic is its output, and the script reads the kit from a fixed path.
      - Low
@@ -178,20 +178,20 @@ These findings came from reading the netlists, the notes and the pending list of
      - A sampler characterised at two DC levels gives the model no distortion, and the worst of ten mismatch samples leaves little margin in the SNDR budget.
      - High
      - A near-Nyquist tracking run of the bootstrap with its array, fitted for its second and third harmonics, in the model.
-     - model_spectrum.
-     - Later work: the model is not built yet. The crossings give an array tracking constant of 1.89 ns at ss, 1.62 V and 125 C, against 1.5 ns in the plan, which the model's sampler term must carry.
+     - model_spectrum: sampler.cir tracks a -0.5 dBFS tone at 0.9956 MHz on both bootstraps and arrays for 1.1 µs; the lag is fitted as τ0 + τ1·x + τ2·x² on each array, and the bench prints each array's HD2 and HD3 and the model's THD and SNDR per sample.
+     - Built. The fitted lag is 0.24 ns at ss, 1.62 V and 125 C (τ0, with τ1 and τ2 giving HD2 of about -100 dB and HD3 of -116 dB on each array), far below the 1.89 ns to 2.05 ns that the bootstrap testbench's resistance times capacitance gives, and the model's THD is -81 dB or better over the thirty samples at 125 C and 1.62 V. The worst of the thirty samples gives 60.77 dB of SNDR against 56 dB.
    * - R21
      - Measured run times already exceed the first CI table, and CI must also finish within 120 minutes on 2 cores.
      - Medium
      - A table of measured times under 180 CPU minutes, model runs within half a minute, the crossings kept out of CI, and the two configurations run side by side.
      - The CI wall and CPU time, recorded in the README.
-     - The first CI run with the extracted CDAC took 14.7 min of wall time and 62.9 min of CPU on 8 cores, with the two configurations side by side. Two later runs of the same work took 21.1 min and 94.9 min (sharing the machine) and 25.3 min and 110.2 min (a slower machine), all inside the 120 minutes of a 2-core machine (README, Run times). The sar_cdac configuration takes 13.6 s of CPU. The model's runs are not built yet.
+     - The last CI run, with the model and logic benches in, took 31.3 min of wall time and 181 min of CPU on 8 cores (README, Run times), just over the 180 CPU minutes of the table. model_dc takes about 13 min of CPU at each corner and each model record run under half a minute, except model_linearity with its two records (about 40 s). The first CI run with the extracted CDAC took 14.7 min of wall time and 62.9 min of CPU on 8 cores, with the two configurations side by side. Two later runs of the same work took 21.1 min and 94.9 min (sharing the machine) and 25.3 min and 110.2 min (a slower machine), all inside the 120 minutes of a 2-core machine (README, Run times). The sar_cdac configuration takes 13.6 s of CPU.
    * - R22
      - A capacitor 7 fault that patches only the generator breaks the build's schematic check, which counts as no catch.
      - Medium
      - One patch changes the generator, both generated schematics and the layout script.
      - The fault caught in CI.
-     - Later work: the fault waits for the model's dnl_nominal row. The layout script and the generator each hold the number of units of capacitor 7 on one line, and a patch of both builds and matches in LVS (CDAC block guide).
+     - Met: the patch changes make_sar_cdac.py, sar_cdac.sch and the layout script together, the build and the sign-off's LVS pass with it, and CI catches it on dnl_nominal (1.178 LSB).
    * - R23
      - With the total taken at the top node, the top-plate switch and wires move capacitor 8's share by about 1 unit, and with mismatch samples most draws fail.
      - Medium
@@ -203,7 +203,7 @@ These findings came from reading the netlists, the notes and the pending list of
      - Medium
      - Missing codes are counted on a noiseless pass of the same record.
      - model_linearity and the capacitor 7 fault.
-     - Later work: the model is not built yet.
+     - Met: model_linearity counts missing codes on a second pass of the same ramp with the comparator noise off. Under the capacitor 7 fault the noiseless pass has 2 missing codes and the noisy pass a DNL of 1.178 LSB. Without the fault every one of the thirty records has none.
 
 Observations outside the rows
 -----------------------------

@@ -29,28 +29,34 @@ After power-up, hold rst_n low for at least 540 ns from the start of the supply 
 
 ## Results
 
-The CDAC is drawn, and every converter testbench simulates its netlist extracted from the layout (capacitance only). The other blocks are still their schematics, so signoff reports each row as "on the schematic". Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of the design as committed here) unless the run column names another. The whole converter runs with every analog block at transistor level and the logic in ngspice through d_cosim, except the power bench, which simulates the synthesised gates at transistor level. A limit marked "project" is a row of the design review, not of the specification.
+The CDAC is drawn, and every converter testbench and every model block run simulates its netlist extracted from the layout (capacitance only). The other blocks are still their schematics, so signoff reports each row as "on the schematic". The whole converter runs with every analog block at transistor level and the logic in ngspice through d_cosim, except the power bench, which simulates the synthesised gates at transistor level. The table is the datasheet's ('SAR ADC datasheet', Performance), from the last CI run of 2026-12-25 on a clean clone. A limit marked "project" is a row of the design review, and "stretch" rows gate nothing.
 
-| Figure | Limit | Corner | Value | Netlist | Run |
-|---|---|---|---|---|---|
-| DC error of eight inputs (dc_transfer_typical) | at most 2 LSB | tt | 1.000 LSB | extracted CDAC | convert_dc |
-| DC error of eight inputs (dc_transfer) | at most 2 LSB | ss_cold, ff_hot | 1.012 LSB, 1.012 LSB | extracted CDAC | convert_dc |
-| Warm-up code and zero-input code | none | tt, ss_cold, ff_hot | 512 and 512 at each | extracted CDAC | convert_dc |
-| Gate-oxide voltage, stress_v (gate_stress, project) | at most 1.98 V | tt, ss_cold, ff_hot | 1.864 V, 1.842 V, 2.039 V (not met at ff_hot) | extracted CDAC | convert_dc |
-| Comparator input pair within stress_v | at most 1.98 V | tt, ss_cold, ff_hot | 1.601 V, 1.481 V, 1.707 V | extracted CDAC | convert_dc |
-| Comparator decision for 1.2 mV | at most 3 ns | ss_cold | 1.452 ns (ff_hot 0.890 ns) | extracted CDAC | comparator |
-| Decision lead over ready (ready_lead, project) | at least 0.36 ns | ss_cold, ff_hot | 0.783 ns, 0.647 ns | extracted CDAC | comparator |
-| Power at 2 MS/s, gate-level logic | at most 0.7 mW | tt | 0.305 mW | extracted CDAC | power |
-| Codes of conversions 2 and 3 in the power bench | within 4 LSB | tt | 665 and 358, errors -0.19 and 0.01 LSB | extracted CDAC | power |
-| VCM loop phase margin | at least 55 deg | tt, ss_cold, ff_hot | 66.2 deg, 68.3 deg, 65.9 deg, one unity-gain crossing each | extracted CDAC | vcm_loop |
-| VCM error 25 ns after the largest step | at most 1.17 mV | tt, ss_cold, ff_hot | 0.562 mV, 0.530 mV, 0.330 mV | extracted CDAC | vcm_step |
-| VCM start-up from the supply ramp (vcm_startup) | at most 2000 ns | tt, ss_cold, ff_hot | 925 ns, 1222 ns, 727 ns | extracted CDAC | vcm_step |
-| M1 drain-source margin of the VCM buffer | none | tt, ss_cold, ff_hot | 0.492 V, 0.467 V, 0.501 V | extracted CDAC | vcm_loop |
-| Offset sigma, 8 mismatch samples (stretch) | none | tt | 2.32 mV | extracted CDAC | offset |
-| Capacitor ratio error (cdac_ratio, project) | at most 0.1 LSB | tt, ss_cold, ff_hot | 0.020 LSB, 0.017 LSB, 0.024 LSB | extracted layout | cdac_ac, sar_cdac configuration |
-| CDAC area | none | | 19083 um2 | layout | sar_cdac configuration |
+| Row | Limit | tt | ss_cold | ff_hot | From | Bench |
+|---|---|---|---|---|---|---|
+| DC error of eight inputs, -0.9 to +0.9 FS (dc_transfer_typical, dc_transfer) | at most 2 LSB | 1.000 LSB | 1.000 LSB | 1.002 LSB | transistors | convert_dc |
+| Offset sigma, 8 samples (offset_sigma, stretch) | none | 2.32 mV | | | transistors | offset |
+| Decision time at 1.2 mV (comparator_decision) | at most 3 ns | | 1.449 ns | 0.890 ns (not judged) | transistors | comparator |
+| VCM loop phase margin (vcm_phase_margin) | at least 55 deg | 66.2 deg | 68.3 deg | 65.9 deg | transistors | vcm_loop |
+| VCM error 25 ns after the largest step (vcm_settling) | at most 1.17 mV | 0.561 mV | 0.540 mV | 0.329 mV | transistors | vcm_step |
+| VCM start-up from the supply ramp (vcm_startup) | at most 2000 ns | 925 ns | 1222 ns | 726 ns | transistors | vcm_step |
+| Power at 2 MS/s (power) | at most 0.7 mW | 0.307 mW | | | transistors, gate-level logic | power |
+| SNDR at 125 C and 1.62 V, worst of 10 samples (sndr) | at least 56 dB | 60.83 dB | 60.96 dB | 60.77 dB | model | model_spectrum |
+| ENOB at 125 C (enob_hot, stretch) | 9.3 bits | 9.931 | 9.941 | 9.897 | model | model_spectrum |
+| SFDR (sfdr, stretch) | 68 dB | 82.85 dB | 83.11 dB | 84.11 dB | model | model_spectrum |
+| DNL, worst of 10 samples (dnl) | at most 0.9 LSB | 0.409 LSB | 0.409 LSB | 0.488 LSB | model | model_linearity |
+| Missing codes, 10 samples (missing_codes) | 0 | 0 | 0 | 0 | model | model_linearity |
+| DNL without a mismatch sample (dnl_nominal, project) | at most 0.9 LSB | 0.359 LSB | | | model | model_linearity |
+| Model against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and transistors | model_dc |
+| Gate-oxide voltage, stress_v (gate_stress, project) | at most 1.98 V | 1.864 V | 1.845 V | 2.039 V, not met | transistors | convert_dc |
+| Decision lead over ready (ready_lead, project) | at least 0.36 ns | | 1.090 ns | 0.947 ns | transistors | comparator |
+| Capacitor ratio error (cdac_ratio, project) | at most 0.1 LSB | 0.020 LSB | 0.017 LSB | 0.024 LSB | extracted layout | cdac_ac |
+| Logic testbench failures (logic_bench) | 0 | 0 | | | RTL in Icarus | logic |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL in Icarus | logic |
+| Setup slack, routed, slow corner, 5% derate (logic_setup_slack) | at least 0 ns | 0.036 ns | | | routed logic | logic_flow |
+| Hold slack, routed, fast corner, 5% derate (logic_hold_slack) | at least 0 ns | 0.207 ns | | | routed logic | logic_flow |
+| Routing violations (logic_route) | 0 | 0 | | | routed logic | logic_flow |
 
-gate_stress is met at tt and ss_cold and missed at ff_hot, where the supply is itself 1.98 V and rail-to-rail edges in the bootstrap cell and at its kit drivers overshoot the rail by a few tens of millivolts. It stands in `signoff/pending` after the attempts recorded in the note 'Bootstrap oxide stress over 1.98 V at ff_hot'. The block figures are in the guides of the doc folder ('Bootstrapped input switch', 'Binary CDAC array', 'Double-tail comparator', 'Flipped-voltage-follower VCM buffer'), and the crossings of the operating ranges in the guide 'Crossings of the operating ranges'.
+gate_stress is met at tt and ss_cold and missed at ff_hot, where the supply is itself 1.98 V and rail-to-rail edges in the bootstrap cell and at its kit drivers overshoot the rail by a few tens of millivolts. It stands in `signoff/pending` after the attempts recorded in the note 'Bootstrap oxide stress over 1.98 V at ff_hot', beside the offset calibration, which is not built yet. Every other row is met, and CI ends in SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn CDAC. The block figures are in the guides of the doc folder ('Bootstrapped input switch', 'Binary CDAC array', 'Double-tail comparator', 'Flipped-voltage-follower VCM buffer', 'SAR conversion logic', 'Real-number model'), and the crossings of the operating ranges in the guide 'Crossings of the operating ranges'.
 
 ## Layout
 
@@ -64,14 +70,19 @@ One ngspice process runs each bench at one corner on one thread. Times of 2026-1
 
 | Run | CPU time |
 |---|---|
-| convert_dc with the extracted CDAC | 10.8 min at ss_cold (`signoff sim`, timed before the rest was written), 10.1 min to 10.4 min at each corner in the first CI run |
-| power | 11.1 min at tt in the first CI run |
-| offset | 2.0 min to 2.5 min per mismatch sample at tt in the first CI run |
+| convert_dc with the extracted CDAC | 10.8 min at ss_cold (`signoff sim`, timed before the rest was written), 10.1 min to 10.4 min at each corner in the first CI run with the extracted CDAC |
+| power | 11.1 min at tt in the same CI run |
+| offset | 2.0 min to 2.5 min per mismatch sample at tt in the same CI run |
+| model_dc | 13.6 min at tt (`signoff sim`), almost all of it the transistor conversions |
+| model block runs | about 20 s at ss_cold, timed before the rest of the model was written |
+| model_spectrum, one corner and sample | about 25 s (12 runs took 5.1 min of CPU, `signoff sim` at ss_cold) |
+| model_linearity, one corner and sample | about 40 s (11 runs took 7.3 min of CPU, `signoff sim` at ss_cold) |
+| logic, both Icarus benches | under 0.5 s |
+| logic_flow (OpenROAD-flow-scripts) | 2.6 min (2.0 min of wall time) |
 | vcm_step, comparator, vcm_loop | 40 s, 18 s and 7 s at tt with the extracted CDAC |
-| Extraction of sar_cdac (`signoff extract`) | 2.2 s (1.7 s of wall time) |
-| `signoff run signoff/sar_cdac.toml` | 13.6 s (8.8 s of wall time) |
+| `signoff run signoff/sar_cdac.toml` | 13.6 s (about 12 s of wall time) |
 
-The times of the CI runs come from the run folders (each run on one thread) and from `time` around `.ci/run`. Three CI runs on clean clones of 2026-12-25 gave the same figures. The first with the extracted CDAC (the commit that merged the comparator) took 14.7 min of wall time and 62.9 min of CPU on 8 cores, with both configurations side by side. The second (the design as committed here) took 21.1 min and 94.9 min, because two other convert_dc runs shared the 8 cores with it. The third (the commit that added this table, with documents changed since) took 25.3 min and 110.2 min. It shared the machine for its first 8 minutes only, yet each of its runs took up to 1.8 times as long as in the first, so the speed of this machine varies from run to run. Even at 110 CPU minutes CI stays inside the 120 minutes of a 2-core machine, and the plan's table keeps the total under 180 CPU minutes once the model is in.
+The last CI run (`time` around `.ci/run` on a clean clone with ../shared beside it and an empty HOME) took 31.3 min of wall time and 181 min of CPU on 8 cores, with both configurations side by side. That is just over the 180 CPU minutes that keep CI inside 120 minutes on a 2-core machine. Earlier runs without the model took 14.7 min to 25.3 min and 62.9 min to 110 min of CPU, because the speed of this machine varies from run to run.
 
 ## Design review
 
@@ -83,7 +94,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus 
 
 ## Getting started
 
-On a fresh machine, this command builds the netlists, the logic and the CDAC layout and converts the warm-up, the zero input and eight DC inputs at the typical corner, printing each code and its error. On a clean clone with an empty HOME it ran in 17 min on 2026-12-25, with a DC error of 1.000 LSB:
+On a fresh machine, this command builds the netlists, the logic and the CDAC layout and converts the warm-up, the zero input and eight DC inputs at the typical corner, printing each code and its error. On a clean clone with an empty HOME it ran in 17 min on 2026-12-25 (before the model was added), with a DC error of 1.000 LSB:
 
 ```
 make dc
@@ -95,7 +106,7 @@ This command installs the Python packages if they are missing and runs the measu
 make test
 ```
 
-`bash .ci/run` runs the whole continuous-integration job: the build, the tests, both `signoff run` configurations side by side and the list of open items.
+`bash .ci/run` runs the whole continuous-integration job: the build, the tests, both `signoff run` configurations side by side and the list of open items. After a sign-off run, `make plots` draws the datasheet's plots from its run folders (build/signoff/sar_adc).
 
 ## Layout of the repository
 

@@ -60,18 +60,56 @@ Each conversion takes 16 clock cycles. The arrays track in states 0 to 3 and sam
 
 ## Performance
 
-@@RESULTS@@
+Every figure below comes from the last CI run of 2026-12-25 (`.ci/run` on a clean clone, README, Run times). "Transistors" means the whole converter or the block at transistor level with the CDAC extracted from its layout (capacitance only) and the other blocks as schematics. "Model" means the real-number model, whose parameters come from block runs of those same netlists at the same corner and mismatch sample. A limit marked "project" is a row of the design review, not of the specification, and "stretch" rows gate nothing.
+
+| Row | Limit | tt | ss_cold | ff_hot | From | Bench |
+|---|---|---|---|---|---|---|
+| DC error of eight inputs, -0.9 to +0.9 FS (dc_transfer_typical, dc_transfer) | at most 2 LSB | 1.000 LSB | 1.000 LSB | 1.002 LSB | transistors | convert_dc |
+| Offset sigma, 8 samples (offset_sigma, stretch) | none | 2.32 mV | | | transistors | offset |
+| Decision time at 1.2 mV (comparator_decision) | at most 3 ns | | 1.449 ns | 0.890 ns (not judged) | transistors | comparator |
+| VCM loop phase margin (vcm_phase_margin) | at least 55 deg | 66.2 deg | 68.3 deg | 65.9 deg | transistors | vcm_loop |
+| VCM error 25 ns after the largest step (vcm_settling) | at most 1.17 mV | 0.561 mV | 0.540 mV | 0.329 mV | transistors | vcm_step |
+| VCM start-up from the supply ramp (vcm_startup) | at most 2000 ns | 925 ns | 1222 ns | 726 ns | transistors | vcm_step |
+| Power at 2 MS/s (power) | at most 0.7 mW | 0.307 mW | | | transistors, gate-level logic | power |
+| SNDR at 125 C and 1.62 V, worst of 10 samples (sndr) | at least 56 dB | 60.83 dB | 60.96 dB | 60.77 dB | model | model_spectrum |
+| ENOB at 125 C (enob_hot, stretch) | 9.3 bits | 9.931 | 9.941 | 9.897 | model | model_spectrum |
+| SFDR (sfdr, stretch) | 68 dB | 82.85 dB | 83.11 dB | 84.11 dB | model | model_spectrum |
+| DNL, worst of 10 samples (dnl) | at most 0.9 LSB | 0.409 LSB | 0.409 LSB | 0.488 LSB | model | model_linearity |
+| Missing codes, 10 samples (missing_codes) | 0 | 0 | 0 | 0 | model | model_linearity |
+| DNL without a mismatch sample (dnl_nominal, project) | at most 0.9 LSB | 0.359 LSB | | | model | model_linearity |
+| Model against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and transistors | model_dc |
+| Gate-oxide voltage, stress_v (gate_stress, project) | at most 1.98 V | 1.864 V | 1.845 V | 2.039 V, not met | transistors | convert_dc |
+| Decision lead over ready (ready_lead, project) | at least 0.36 ns | | 1.090 ns | 0.947 ns | transistors | comparator |
+| Capacitor ratio error (cdac_ratio, project) | at most 0.1 LSB | 0.020 LSB | 0.017 LSB | 0.024 LSB | extracted layout | cdac_ac |
+| Logic testbench failures (logic_bench) | 0 | 0 | | | RTL in Icarus | logic |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL in Icarus | logic |
+| Setup slack, routed, slow corner, 5% derate (logic_setup_slack) | at least 0 ns | 0.036 ns | | | routed logic | logic_flow |
+| Hold slack, routed, fast corner, 5% derate (logic_hold_slack) | at least 0 ns | 0.207 ns | | | routed logic | logic_flow |
+| Routing violations (logic_route) | 0 | 0 | | | routed logic | logic_flow |
+
+The SNDR, ENOB and DNL columns name the process corner. SNDR is taken at 125 C and 1.62 V on each of them, and ENOB at 125 C with the corner's supply. ENOB is referred to full scale, (SNDR − 1.76 dB + 0.5 dB)/6.02 for the -0.5 dBFS tone. The comparator noise in these records is an estimate from .noise (guide 'Real-number model'), 0.13 mV to 0.24 mV rms at the comparator input over the corners. The best SNDR of the thirty samples is 61.11 dB, and no record reaches code 0 or 1023 (lowest 22, highest 999).
+
+The logic rows run once, because logic simulation has no process corner and the flow times its own corners (ss, 1.60 V, -40 C for setup and ff, 1.95 V, -40 C for hold). The planted faults of the sign-off are caught: capacitor 7 built from 127 units gives a DNL of 1.178 LSB and 2 missing codes on the model at tt, the VCM buffer without its compensation 32.8 deg of phase margin, the two arrays' controls swapped for one bit 613 failed checks, and one unit of the drawn array wired to its neighbour fails LVS.
+
+| Block figure at the corner (no mismatch) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Capacitor 8, extracted, array P | 2553 fF | 3064 fF | 2111 fF |
+| Comparator noise at its input, estimate | 0.177 mV | 0.132 mV | 0.241 mV |
+| Comparator delay at 1 mV | 1.06 ns | 1.65 ns | 0.80 ns |
+| Sampler HD2 and HD3, array P, -0.5 dBFS at 0.996 MHz | -106 dB, -124 dB | -102 dB, -121 dB | -102 dB, -96 dB |
+| Model SNDR at the corner itself | 61.25 dB | 61.41 dB | 60.88 dB |
+
 
 ## Changes from the published design
 
-The conversion follows 'A 10-bit 10MS/s differential straightforward SAR ADC', which reports a 0.18 µm part at 1.8 V and room temperature with 29 fF unit capacitors (Section 4 and Table 1). This design keeps its switching, its bottom-plate sampling and its 256-unit largest capacitor, and changes the following for SKY130 and the telemetry's conditions.
+The conversion follows 'A 10-bit 10MS/s differential straightforward SAR ADC'. Its Section 4 and Table 1 report a 0.18 µm part at 1.8 V and 10 MS/s with 59.5 dB of SNDR, 67.1 dB of SFDR and 0.52 mW, with no temperature or supply range given, and its Section 3 gives 29 fF unit capacitors. This design keeps its switching, its bottom-plate sampling and its 256-unit largest capacitor, runs at 2 MS/s, and changes the following for SKY130 and the telemetry's conditions.
 
 | Change | Reason |
 |---|---|
-| -40 C to 125 C and 1.62 V to 1.98 V | A processor's junction range and supply spread, where the published design was shown at room temperature and 1.8 V. The slow, cold, low corner sets the switches and the comparator, and the hot corner sets the leakage and the sampler's distortion. |
+| -40 C to 125 C and 1.62 V to 1.98 V | A processor's junction range and supply spread, where the published design gives its results at 1.8 V alone. The slow, cold, low corner sets the switches and the comparator, and the hot corner sets the sampler's distortion and the comparator's noise. |
 | Bootstrapped input switches | At ss, 1.62 V and -40 C a transmission gate passing 0.6 V has its pMOS off and about 0.3 V of overdrive on its nMOS. The boosted gate keeps about 0.85·vdd across the switch over the whole input range. |
 | pfet_01v8_lvt comparator pair | With the top plates at 0.6 V a pfet_01v8 pair sits below threshold at ss_cold. |
-| cap_mim_m3_1 unit of 2 µm x 2 µm (9.3 fF at tt) | kT/C sets no useful floor (0.05 mV at 3.8 pF and 125 C), so matching sets the unit. The plan took 1.42 % per unit from a mismatch of 2.8 %·µm. The kit's model draws 0.47 %·µm / √area (0.24 % for this unit), and the model's capacitor runs show that smaller spread. |
+| cap_mim_m3_1 unit of 2 µm x 2 µm (10 fF at tt with its wiring, against 29 fF) | kT/C sets no useful floor (0.05 mV at 3.8 pF and 125 C), so matching sets the unit. The kit's model gives the unit a sigma of 0.47 %·µm divided by its side, 0.24 % at 2 µm, and the model's capacitor runs show that spread (capacitor 8 within 0.013 % over ten samples). The unit was kept at 2 µm for the margin to the DNL limit and for half the switching charge of a 3 µm unit. |
 | Three delay cells between the comparator's OR and ready | The routed logic needs the decision ahead of ready by the register's setup plus its capture mux at the slow corner. |
 | Fallback for a missing decision | A ready that has not risen by the falling edge of clk takes the bit as 0, so a metastable comparison never stalls a conversion. |
 
@@ -89,4 +127,6 @@ The first three plots are made by `make plots` (doc/make_plots.py) from the run 
 
 ## Open items
 
-@@OPEN@@
+One row of the specification's check is not met. gate_stress reaches 2.039 V at ff_hot against 1.98 V, where the supply is itself 1.98 V and rail-to-rail edges inside the bootstrap cell and at its kit drivers overshoot it by a few tens of millivolts. It stands in `signoff/pending` with ten attempts in the cell and two on its drivers recorded in the note 'Bootstrap oxide stress over 1.98 V at ff_hot'. The foreground offset calibration of the comparator at start-up is not built yet and stands there too. Until both are closed, `signoff run signoff/sar_adc.toml` ends in SIGNOFF OPEN, which is not a sign-off.
+
+The setup slack of the routed logic (0.036 ns) is below the 25 ps that the flow and the sign-off's timing can differ by on a small block, plus about 10 ps, so the decision path is the first place to look if the logic changes (note 'Decision path at zero setup margin in the flow').

@@ -56,7 +56,7 @@ which is S_in/(2T) for white noise. The copy draws its own mismatch, so the nois
 | model_spectrum | 4096 conversions of a coherent tone (2039 cycles) at -0.5 dBFS | sndr_db, sfdr_db, thd_db, enob, offset_mv, lowest_code, highest_code |
 | model_linearity | A ramp from -1.23 V to +1.23 V over 8192 conversions, run with noise and again without | dnl_lsb, inl_lsb, noiseless_dnl_lsb, missing_codes (from the pass without noise) |
 
-Each bench also prints the block figures: the comparator's offset (referred to the input), noise, integration time and delay at 1 mV, each sampler's HD2 and HD3 from a Fourier fit of the tracked tone, and the largest settling residue 27 ns after a move. The model is run without comparator noise in model_dc, because ngspice devices are silent in a transient. ENOB is referred to full scale, (SNDR − 1.76 dB − the tone's level in dBFS)/6.02.
+Each bench also prints the block figures: the comparator's offset and noise (both referred to the converter's input through the top plates' attenuation, about 0.96), its integration time and delay at 1 mV, each sampler's HD2 and HD3 from a Fourier fit of the tracked tone, and the largest settling residue 27 ns after a move. The model is run without comparator noise in model_dc, because ngspice devices are silent in a transient. ENOB is referred to full scale, (SNDR − 1.76 dB − the tone's level in dBFS)/6.02.
 
 You can run one bench at one corner with, for example:
 
@@ -66,6 +66,12 @@ signoff sim signoff/sar_adc.toml model_spectrum --corner tt
 
 The command is `python3 benches/model_bench.py spectrum` (or dc, linearity) and needs the sign-off environment ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and the corner's values). It writes every deck, log and record into $SIGNOFF_DIR and exits non-zero when a simulation, a fit or a record fails.
 
+## Results
+
+The last CI run of 2026-12-25 gives an SNDR of 60.77 dB to 61.11 dB over the thirty records at 125 C and 1.62 V, a DNL of at most 0.49 LSB with no missing code over the thirty code-density records, and model codes within 1 LSB of the transistor codes at every corner (0 LSB at ss_cold). The datasheet ('SAR ADC datasheet', Performance) has the full table.
+
+The ramp holds about eight conversions per code, so the DNL reads in steps of about 0.13 LSB, and most of the figure is that step. The capacitor spread that the kit's model draws (0.24 % per unit) is too small to show beside it. The capacitor 7 fault, one unit short, gives 1.178 LSB and 2 missing codes at tt.
+
 ## Run time
 
-The block runs take about 20 s of CPU at ss_cold and a 4096-conversion record about 4 s in Icarus. The linearity bench runs two records of 8192 conversions. model_dc is dominated by the transistor conversions, about 12 minutes at tt.
+The block runs took about 20 s of CPU at ss_cold when first timed, and a 4096-conversion record about 4 s in Icarus. A whole model_spectrum run takes about 25 s and a model_linearity run, with its two records of 8192 conversions, about 40 s (`signoff sim` at ss_cold, 2026-12-25). model_dc is dominated by the transistor conversions and took 13.6 min of CPU at tt.

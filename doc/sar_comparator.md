@@ -66,4 +66,6 @@ The offset bench (the whole converter at zero input) gave 4.76 mV sigma over 8 m
 
 Those runs had 4 um x 4 um kick-cancel capacitors and the CDAC schematic. With 2.5 um x 2.5 um capacitors and the extracted CDAC, the CI run of 2026-12-25 gave a decision of 1.452 ns at ss_cold and 0.890 ns at ff_hot, ready_lead_ns of 0.783 and 0.647, stress_comparator of 1.601 V, 1.481 V and 1.707 V at tt, ss_cold and ff_hot, and an offset sigma of 2.32 mV over 8 samples at tt.
 
+With the third delay cell in the ready path, the last CI run of 2026-12-25 gave a decision of 1.449 ns at ss_cold and 0.890 ns at ff_hot and ready_lead_ns of 1.090 ns and 0.947 ns (note 'Ready lead short at ff_hot').
+
 `make build/crossings/comparator.log` runs the same testbench at the five crossing corners. With the 2.5 um kick-cancel capacitors the slowest decision is 1.481 ns (ss_hot_low) and the shortest lead 0.631 ns (ff_hot_passives_high), with the extracted CDAC (guide 'Crossings of the operating ranges').

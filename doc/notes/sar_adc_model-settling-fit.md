@@ -9,3 +9,5 @@ The top plate's step is not one exponential. The driver moves it within 3 ns wit
 ## Fix
 
 The fit now starts 10 ns after the edge, where only the tail is left, and the model takes the tail's time constant and its share of the step carried back to the edge. The model then reproduces the top plate where the decisions are made, and not in the first nanoseconds after a move.
+
+The first CI run with this fit showed a second trap. At ss_cold top_n rose by about 0.6 mV after capacitor 8 and fell back over 20 ns, and a fit free to take any time constant read that slow hump as a tail of 2 µs carried back to 29 mV. The model then held that error through every later decision and gave an SNDR of 37.5 dB. A drift slower than twice the fit window cannot be told from a tail, so the fit now stops at that time constant (`longest` in sar_measure/settling.py), and the same records, fitted again, give at most 1.4 mV except in three samples. The tail of 3.7 mV to 7.6 mV left in those was real and came from the VCM switches (note 'VCM switches of the small capacitors near threshold at ss_cold').
