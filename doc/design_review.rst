@@ -185,7 +185,7 @@ These findings came from reading the netlists, the notes and the pending list of
      - Medium
      - A table of measured times under 180 CPU minutes, model runs within half a minute, the crossings kept out of CI, and the two configurations run side by side.
      - The CI wall and CPU time, recorded in the README.
-     - The last CI run, with the model and logic benches in, took 31.3 min of wall time and 181 min of CPU on 8 cores (README, Run times), just over the 180 CPU minutes of the table. model_dc takes about 13 min of CPU at each corner and each model record run under half a minute, except model_linearity with its two records (about 40 s). The first CI run with the extracted CDAC took 14.7 min of wall time and 62.9 min of CPU on 8 cores, with the two configurations side by side. Two later runs of the same work took 21.1 min and 94.9 min (sharing the machine) and 25.3 min and 110.2 min (a slower machine), all inside the 120 minutes of a 2-core machine (README, Run times). The sar_cdac configuration takes 13.6 s of CPU.
+     - The last CI run, with the model and logic benches in, took 27.6 min of wall time and 171 min of CPU on 8 cores (README, Run times), inside the 180 CPU minutes of the table but close to it; the run before it took 31.3 min and 181 min. model_dc takes about 13 min of CPU at each corner and each model record run under half a minute, except model_linearity with its two records (about 40 s). The first CI run with the extracted CDAC took 14.7 min of wall time and 62.9 min of CPU on 8 cores, with the two configurations side by side. Two later runs of the same work took 21.1 min and 94.9 min (sharing the machine) and 25.3 min and 110.2 min (a slower machine), all inside the 120 minutes of a 2-core machine (README, Run times). The sar_cdac configuration takes 13.6 s of CPU.
    * - R22
      - A capacitor 7 fault that patches only the generator breaks the build's schematic check, which counts as no catch.
      - Medium

@@ -95,16 +95,27 @@ def linearity_plot(run, corner, output):
     fig.savefig(output, dpi=100)
 
 
+# pick the worst record at 125 C and 1.62 V
+
+def worst_spectrum(run):
+    folders = sorted((Path(run) / "spec" / "model_spectrum").glob("*_temp_125_vdd_1.62_sample_*"))
+    found = [(figures(folder / "command.log").get("sndr_db"), folder.name) for folder in folders]
+    found = [entry for entry in found if entry[0] is not None]
+    if not found:
+        raise SystemExit(f"no model_spectrum record at 125 C and 1.62 V under {run}")
+    return min(found)[1]
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run folder")
     parser.add_argument("run", help="for example build/signoff/sar_adc")
-    parser.add_argument("--spectrum", default="ss_cold_temp_125_vdd_1.62_sample_1")
+    parser.add_argument("--spectrum", help="run folder of the spectrum, by default the worst SNDR at 125 C and 1.62 V")
     parser.add_argument("--linearity", default="tt")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     out = Path(arguments.out)
     dc_error(arguments.run, out / "dc_error.png")
-    spectrum_plot(arguments.run, arguments.spectrum, out / "spectrum.png")
+    spectrum_plot(arguments.run, arguments.spectrum or worst_spectrum(arguments.run), out / "spectrum.png")
     linearity_plot(arguments.run, arguments.linearity, out / "linearity.png")
     print(f"wrote three plots in {out}")
 

@@ -41,8 +41,8 @@ The CDAC is drawn, and every converter testbench and every model block run simul
 | VCM start-up from the supply ramp (vcm_startup) | at most 2000 ns | 925 ns | 1222 ns | 726 ns | transistors | vcm_step |
 | Power at 2 MS/s (power) | at most 0.7 mW | 0.307 mW | | | transistors, gate-level logic | power |
 | SNDR at 125 C and 1.62 V, worst of 10 samples (sndr) | at least 56 dB | 60.83 dB | 60.96 dB | 60.77 dB | model | model_spectrum |
-| ENOB at 125 C (enob_hot, stretch) | 9.3 bits | 9.931 | 9.941 | 9.897 | model | model_spectrum |
-| SFDR (sfdr, stretch) | 68 dB | 82.85 dB | 83.11 dB | 84.11 dB | model | model_spectrum |
+| ENOB at 125 C (enob_hot, stretch) | at least 9.3 bits | 9.931 | 9.941 | 9.897 | model | model_spectrum |
+| SFDR (sfdr, stretch) | at least 68 dB | 82.85 dB | 83.11 dB | 84.11 dB | model | model_spectrum |
 | DNL, worst of 10 samples (dnl) | at most 0.9 LSB | 0.409 LSB | 0.409 LSB | 0.488 LSB | model | model_linearity |
 | Missing codes, 10 samples (missing_codes) | 0 | 0 | 0 | 0 | model | model_linearity |
 | DNL without a mismatch sample (dnl_nominal, project) | at most 0.9 LSB | 0.359 LSB | | | model | model_linearity |
@@ -82,7 +82,7 @@ One ngspice process runs each bench at one corner on one thread. Times of 2026-1
 | vcm_step, comparator, vcm_loop | 40 s, 18 s and 7 s at tt with the extracted CDAC |
 | `signoff run signoff/sar_cdac.toml` | 13.6 s (about 12 s of wall time) |
 
-The last CI run (`time` around `.ci/run` on a clean clone with ../shared beside it and an empty HOME) took 31.3 min of wall time and 181 min of CPU on 8 cores, with both configurations side by side. That is just over the 180 CPU minutes that keep CI inside 120 minutes on a 2-core machine. Earlier runs without the model took 14.7 min to 25.3 min and 62.9 min to 110 min of CPU, because the speed of this machine varies from run to run.
+The last CI run (`time` around `.ci/run` on a clean clone of the commit that added the datasheet, with ../shared beside it and an empty HOME) took 27.6 min of wall time and 171 min of CPU on 8 cores, with both configurations side by side, and ended in SIGNOFF OPEN for the converter and SIGNOFF PASS for the CDAC. The run before it, on the same design with fewer documents, took 31.3 min and 181 min and gave the same figures to the last digit. 171 min is close to the 180 CPU minutes that keep CI inside 120 minutes on a 2-core machine. Earlier runs without the model took 14.7 min to 25.3 min and 62.9 min to 110 min of CPU, because the speed of this machine varies from run to run.
 
 ## Design review
 

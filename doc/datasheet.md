@@ -54,7 +54,7 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, re
 
 ## Power-up and conversion
 
-Hold rst_n low for at least 540 ns from the start of the supply ramp. The VCM buffer needs that long to settle to within half an LSB (vcm_startup, at most 1222 ns at ss_cold from the ramp), and the first track starts two to three clock cycles after rst_n rises with enable high. The first conversion after reset is a warm-up whose code should not be used.
+Hold rst_n low for at least 540 ns from the start of the supply ramp, as the testbenches do. The first track then starts two to three clock cycles after rst_n rises with enable high, and the first conversion after reset is a warm-up whose code should not be used. The VCM buffer settles to within half an LSB 1222 ns after the ramp starts at ss_cold (925 ns at tt, vcm_startup), so the second conversion, which samples about 1250 ns after the ramp starts, is the first one to use.
 
 Each conversion takes 16 clock cycles. The arrays track in states 0 to 3 and sample at the start of state 4, when the top plates open first, then the input switches, then the bottom plates move to VCM. The comparator decides D9 in state 5 with no switching, and each decision D(k+1) then moves capacitor k. D0 moves nothing. data is loaded and valid rises at the start of state 15, when every bottom plate is parked at VCM. A comparison that has not finished by the falling edge of clk is taken as 0, so a metastable decision costs one LSB at most and the conversion always ends on time. With enable low the converter idles with its plates at VCM and its comparator in reset.
 
@@ -72,8 +72,8 @@ Every figure below comes from the last CI run of 2026-12-25 (`.ci/run` on a clea
 | VCM start-up from the supply ramp (vcm_startup) | at most 2000 ns | 925 ns | 1222 ns | 726 ns | transistors | vcm_step |
 | Power at 2 MS/s (power) | at most 0.7 mW | 0.307 mW | | | transistors, gate-level logic | power |
 | SNDR at 125 C and 1.62 V, worst of 10 samples (sndr) | at least 56 dB | 60.83 dB | 60.96 dB | 60.77 dB | model | model_spectrum |
-| ENOB at 125 C (enob_hot, stretch) | 9.3 bits | 9.931 | 9.941 | 9.897 | model | model_spectrum |
-| SFDR (sfdr, stretch) | 68 dB | 82.85 dB | 83.11 dB | 84.11 dB | model | model_spectrum |
+| ENOB at 125 C (enob_hot, stretch) | at least 9.3 bits | 9.931 | 9.941 | 9.897 | model | model_spectrum |
+| SFDR (sfdr, stretch) | at least 68 dB | 82.85 dB | 83.11 dB | 84.11 dB | model | model_spectrum |
 | DNL, worst of 10 samples (dnl) | at most 0.9 LSB | 0.409 LSB | 0.409 LSB | 0.488 LSB | model | model_linearity |
 | Missing codes, 10 samples (missing_codes) | 0 | 0 | 0 | 0 | model | model_linearity |
 | DNL without a mismatch sample (dnl_nominal, project) | at most 0.9 LSB | 0.359 LSB | | | model | model_linearity |
@@ -123,10 +123,10 @@ The conversion follows 'A 10-bit 10MS/s differential straightforward SAR ADC'. I
 
 ![Drawn sar_cdac](sar_cdac_layout.png)
 
-The first three plots are made by `make plots` (doc/make_plots.py) from the run folders of the last `signoff run signoff/sar_adc.toml`, and the layout plot by `make doc/sar_cdac_layout.png`.
+The first three plots are made by `make plots` (doc/make_plots.py) from the run folders of the last `signoff run signoff/sar_adc.toml`, here those of the last CI run. The DC errors are the transistor runs of convert_dc, the spectrum is the worst of the thirty model records at 125 C and 1.62 V (ff, sample 4, 60.77 dB), and DNL and INL come from the model's code-density record at tt with no mismatch sample, whose DNL reads in steps of about 0.13 LSB because the ramp holds about eight conversions per code. The layout plot is made by `make doc/sar_cdac_layout.png`.
 
 ## Open items
 
-One row of the specification's check is not met. gate_stress reaches 2.039 V at ff_hot against 1.98 V, where the supply is itself 1.98 V and rail-to-rail edges inside the bootstrap cell and at its kit drivers overshoot it by a few tens of millivolts. It stands in `signoff/pending` with ten attempts in the cell and two on its drivers recorded in the note 'Bootstrap oxide stress over 1.98 V at ff_hot'. The foreground offset calibration of the comparator at start-up is not built yet and stands there too. Until both are closed, `signoff run signoff/sar_adc.toml` ends in SIGNOFF OPEN, which is not a sign-off.
+One row of the sign-off is not met. The project row gate_stress reaches 2.039 V at ff_hot against 1.98 V, where the supply is itself 1.98 V and rail-to-rail edges inside the bootstrap cell and at its kit drivers overshoot it by a few tens of millivolts. It stands in `signoff/pending` with ten attempts in the cell and two on its drivers recorded in the note 'Bootstrap oxide stress over 1.98 V at ff_hot'. The foreground offset calibration of the comparator at start-up is not built yet and stands there too. Until both are closed, `signoff run signoff/sar_adc.toml` ends in SIGNOFF OPEN, which is not a sign-off.
 
 The setup slack of the routed logic (0.036 ns) is below the 25 ps that the flow and the sign-off's timing can differ by on a small block, plus about 10 ps, so the decision path is the first place to look if the logic changes (note 'Decision path at zero setup margin in the flow').
