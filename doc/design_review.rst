@@ -23,7 +23,7 @@ Findings of the first review
      - High
      - Decision D(k+1) sets capacitor k; D9 switches capacitor 8 in state 5; D0 switches nothing.
      - convert_dc at tt (eight inputs within ±2 LSB); the logic testbench (tests/logic/logic_bench.sv, row logic_bench) checks the control vector after every decision, including exactly ref_p[8] and gnd_n[8] after D9 = 1 and nothing after D0.
-     - Met: convert_dc gives 1.000 LSB at tt, 1.000 LSB at ss_cold and 1.002 LSB at ff_hot. The logic testbench gives 0 failures over 30 conversions and 7808 checks, and 613 with the planted swap of one bit's controls (tests/faults/logic_control_swap.patch). Earlier convert_dc runs: The first run missed at 2.80 LSB, from the comparator kick (note 'Comparator kick turned into a gain error'), and the first run on the extracted CDAC at 2.20 LSB, from a kick cancel sized on the schematic (note 'Comparator kick over-cancelled on the extracted CDAC').
+     - Met: convert_dc gives 1.000 LSB at tt, 1.000 LSB at ss_cold and 1.002 LSB at ff_hot. The logic testbench gives 0 failures over 30 conversions and 7808 checks, and 613 with the planted swap of one bit's controls (tests/faults/logic_control_swap.patch). Earlier convert_dc runs: the first run missed at 2.80 LSB, from the comparator kick (note 'Comparator kick turned into a gain error'), and the first run on the extracted CDAC at 2.20 LSB, from a kick cancel sized on the schematic (note 'Comparator kick over-cancelled on the extracted CDAC').
    * - R2
      - The FVF loop runs through M1 as a common-gate stage; a break at M1's gate finds no crossing or a meaningless one.
      - High
@@ -109,7 +109,7 @@ Cases of the second reading
      - High
      - Two of the eight DC inputs sit 3 LSB inside ±0.5 FS (±0.592969 V). Each capacitor's settling, simulated with its drivers and the VCM buffer at the same corner, becomes a term of the model.
      - convert_dc carries the two inputs at every corner; settling.cir steps every capacitor of both arrays with its drivers and the VCM buffer at the bench's corner and sample, and the model carries each tail; model_dc compares model and transistor codes on the same eight inputs.
-     - The model carries every capacitor's settling tail, fitted from 10 ns after its step. The first runs found a real slow tail at ss_cold: the VCM switches of capacitors 4 to 0 were minimum devices near threshold and returned a kicked plate in tens of ns in some samples (up to 7.6 mV on the top plate 27 ns after capacitor 8). They were widened to 2 µm and 1 µm (note 'VCM switches of the small capacitors near threshold at ss_cold'), and the residue is now at most 1.04 mV at ss_cold and 0.05 mV at tt over ten samples. model_dc agrees with the transistors within 1 LSB at tt and ff_hot and exactly at ss_cold, and convert_dc gives 0.002 LSB and -1.000 LSB on the two inputs at tt.
+     - The model carries every capacitor's settling tail, fitted from 10 ns after its step. The first runs found a real slow tail at ss_cold: the VCM switches of capacitors 4 to 0 were minimum devices near threshold and returned a kicked plate in tens of ns in some samples (up to 7.6 mV on the top plate 27 ns after capacitor 8). Those of capacitors 5 and 4 were widened to 2 µm and those of capacitors 3 to 0 and the dummy to 1 µm (note 'VCM switches of the small capacitors near threshold at ss_cold'), and the residue is now at most 1.04 mV at ss_cold and 0.05 mV at tt over ten samples. model_dc agrees with the transistors within 1 LSB at tt and ff_hot and exactly at ss_cold, and convert_dc gives 0.002 LSB and -1.000 LSB on the two inputs at tt.
    * - S2
      - At ff_hot with vin = 1.2 V, a plate parked at 0.6 V sees 2.28 V across the switch oxide, yet no row holds stress_v and the plan has no second phase for the boost.
      - High
