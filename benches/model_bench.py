@@ -73,6 +73,12 @@ def run(command, folder, log, what):
 
 # run the block simulations
 
+def write_setup(setting, name, runs, *includes):
+    lines = [f"* corner, models and cells of the {runs}", f".include {setting['header']}",
+             f".include {setting['netlist']}", *[f".include {path}" for path in includes]]
+    (setting["folder"] / name).write_text("\n".join(lines) + "\n")
+
+
 def comparator_probe(netlist):
     # Copy the comparator with its first-stage outputs as two more ports.
     # Every device line stays as drawn, so the noise run biases the very
@@ -91,13 +97,7 @@ def comparator_probe(netlist):
 
 def run_blocks(setting):
     folder = setting["folder"]
-    setup = [
-        "* corner, models and cells of the block runs",
-        f".include {setting['header']}",
-        f".include {setting['netlist']}",
-        f".include {ROOT / 'spice' / 'sar_dac.spice'}",
-    ]
-    (folder / "setup.spice").write_text("\n".join(setup) + "\n")
+    write_setup(setting, "setup.spice", "block runs", ROOT / "spice" / "sar_dac.spice")
     (folder / "comparator_probe.spice").write_text(comparator_probe(setting["netlist"]))
     for deck in DECKS.glob("*.cir"):
         shutil.copy(deck, folder / deck.name)
@@ -302,14 +302,8 @@ def transistor_codes(setting):
     folder = setting["folder"]
     logic = (ROOT / "spice" / "sar_logic_cosim.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "sar_logic_cosim.spice").write_text(logic)
-    setup = [
-        "* corner, models and cells of the transistor conversions",
-        f".include {setting['header']}",
-        f".include {setting['netlist']}",
-        f".include {ROOT / 'spice' / 'sar_adc.spice'}",
-        ".include sar_logic_cosim.spice",
-    ]
-    (folder / "setup_converter.spice").write_text("\n".join(setup) + "\n")
+    write_setup(setting, "setup_converter.spice", "transistor conversions", ROOT / "spice" / "sar_adc.spice",
+                "sar_logic_cosim.spice")
     run(["ngspice", "-b", "converter.cir"], folder, "converter.log", "running the transistor conversions")
     time, signals = dc_transfer.read_wrdata(folder / "codes.txt", dc_transfer.SIGNALS)
     found = [code for _, code in dc_transfer.codes(time, signals, setting["vdd"])]
