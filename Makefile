@@ -86,9 +86,9 @@ plots: plot-packages
 stress: build/benches/stress_measures.spice
 
 # list gate-oxide stress measures
-build/benches/stress_measures.spice: benches/make_stress_measures.py spice/sar_adc.spice $(NETLISTS)
+build/benches/stress_measures.spice: benches/make_stress_measures.py spice/sar_adc.spice spice/sar_dac.spice $(NETLISTS)
 	@mkdir -p $(@D)
-	$(PYTHON) $< $@ spice/sar_adc.spice $(NETLISTS)
+	$(PYTHON) $< $@ spice/sar_adc.spice spice/sar_dac.spice $(NETLISTS)
 
 test: python-packages
 	$(PYTHON) -m pytest -q tests
