@@ -14,6 +14,7 @@ module sar_adc_model (
     input  logic [8:0] gnd_p,
     input  logic [8:0] ref_n,
     input  logic [8:0] gnd_n,
+    input  logic [5:0] trim,
     output logic       ready,
     output logic       decision
 );
@@ -27,6 +28,8 @@ module sar_adc_model (
   real cap_p[PLATES], cap_n[PLATES];
   real parasitic_p, parasitic_n;
   real offset, noise, noise_scale;
+  real trim_step;
+  bit  has_trim_step;
   real delay_1mv, regen_tau, delay_min, ready_lag;
   real lag_p[3], lag_n[3];
   real settle_share_p[PLATES], settle_tau_p[PLATES];
@@ -44,6 +47,8 @@ module sar_adc_model (
   // read the parameter file
   // Every line holds one name and one value. A missing name stops the run,
   // because a model with a default in place of a block figure proves nothing.
+  // trim_step alone may be left out by a run that keeps the trim at its middle
+  // code, and the model stops as soon as the trim leaves it.
   initial begin
     string path, name;
     int    file, count, found;
@@ -53,6 +58,7 @@ module sar_adc_model (
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
     found = 0;
+    has_trim_step = 1'b0;
     while (!$feof(file)) begin
       count = $fscanf(file, "%s %f\n", name, value);
       if (count == 2) begin
@@ -89,6 +95,11 @@ module sar_adc_model (
     else if (name == "regen_tau") regen_tau = value;
     else if (name == "delay_min") delay_min = value;
     else if (name == "ready_lag") ready_lag = value;
+    else if (name == "trim_step") begin
+      trim_step = value;
+      has_trim_step = 1'b1;
+      store = 0;
+    end
     else if ($sscanf(name, "lag_p%d", index) == 1) lag_p[index] = value;
     else if ($sscanf(name, "lag_n%d", index) == 1) lag_n[index] = value;
     else if ($sscanf(name, "cap_p%d", index) == 1) cap_p[index] = value;
@@ -143,8 +154,10 @@ module sar_adc_model (
   // time constant of the plate's own driver, and a new move adds to what is
   // left of the last one. The share is fitted to the tail of the step, where
   // the next decision falls, so the first nanoseconds are not modelled.
+  // While the arrays track, the top-plate switches hold both plates at vcm.
   function automatic real top_p(real at);
     real settled, pending;
+    if (!floating) return vcm;
     settled = 0.0;
     pending = 0.0;
     for (int k = 0; k < PLATES; k++) begin
@@ -157,6 +170,7 @@ module sar_adc_model (
 
   function automatic real top_n(real at);
     real settled, pending;
+    if (!floating) return vcm;
     settled = 0.0;
     pending = 0.0;
     for (int k = 0; k < PLATES; k++) begin
@@ -235,9 +249,15 @@ module sar_adc_model (
     return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
   endfunction
 
+  // refuse a trim without its step
+  always @(trim)
+    if (!has_trim_step && !$isunknown(trim) && trim != 6'd32)
+      $fatal(1, "model: the trim left its middle code (%0d), but the parameters give no trim_step", trim);
+
   always @(posedge cmp_clk) begin
     real input_v, wait_ns;
-    input_v = top_n($realtime) - top_p($realtime) - offset + noise_scale * noise * gaussian();
+    input_v = top_n($realtime) - top_p($realtime) - offset + trim_step * (real'(trim) - 32.0)
+            + noise_scale * noise * gaussian();
     wait_ns = delay_1mv + regen_tau * $ln(1.0e-3 / ($abs(input_v) + 1.0e-18));
     if (wait_ns < delay_min) wait_ns = delay_min;
     if (wait_ns > 20.0) wait_ns = 20.0;
