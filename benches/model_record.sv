@@ -11,23 +11,25 @@ module model_record;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       enable = 1'b1;
+  logic       calibrate = 1'b0;
   logic       ready, decision;
-  logic       sample, boost, hold, cmp_clk, valid;
+  logic       sample, boost, hold, cmp_clk, valid, calibrated;
   logic [8:0] ref_p, gnd_p, ref_n, gnd_n;
+  logic [5:0] trim;
   logic [9:0] data;
   real        vin_p, vin_n, slope_p, slope_n;
 
   sar_logic logic_core (
-      .clk(clk), .rst_n(rst_n), .enable(enable), .ready(ready), .decision(decision),
-      .sample(sample), .boost(boost), .hold(hold), .cmp_clk(cmp_clk),
-      .ref_p(ref_p), .gnd_p(gnd_p), .ref_n(ref_n), .gnd_n(gnd_n),
-      .data(data), .valid(valid)
+      .clk(clk), .rst_n(rst_n), .enable(enable), .calibrate(calibrate), .ready(ready),
+      .decision(decision), .sample(sample), .boost(boost), .hold(hold), .cmp_clk(cmp_clk),
+      .ref_p(ref_p), .gnd_p(gnd_p), .ref_n(ref_n), .gnd_n(gnd_n), .trim(trim),
+      .data(data), .valid(valid), .calibrated(calibrated)
   );
 
   sar_adc_model converter (
       .vin_p(vin_p), .vin_n(vin_n), .slope_p(slope_p), .slope_n(slope_n),
       .sample(sample), .hold(hold), .cmp_clk(cmp_clk),
-      .ref_p(ref_p), .gnd_p(gnd_p), .ref_n(ref_n), .gnd_n(gnd_n),
+      .ref_p(ref_p), .gnd_p(gnd_p), .ref_n(ref_n), .gnd_n(gnd_n), .trim(trim),
       .ready(ready), .decision(decision)
   );
 

@@ -6,6 +6,7 @@ module sar_logic (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       calibrate,
     input  logic       ready,
     input  logic       decision,
     output logic       sample,
@@ -16,14 +17,23 @@ module sar_logic (
     output logic [8:0] gnd_p,
     output logic [8:0] ref_n,
     output logic [8:0] gnd_n,
+    output logic [5:0] trim,
     output logic [9:0] data,
-    output logic       valid
+    output logic       valid,
+    output logic       calibrated
 );
 
   localparam logic [3:0] LAST_TRACK = 4'd3;
   localparam logic [3:0] FIRST_COMPARE = 4'd5;
   localparam logic [3:0] LAST_COMPARE = 4'd14;
   localparam logic [3:0] DONE = 4'd15;
+
+  // The first comparison of a search after reset comes at the 49th rising edge
+  // of clk, more than 1500 ns after rst_n rises, because the VCM buffer must
+  // settle before the comparator sees it. A search opens with two track cycles.
+  localparam int WARM_UP_CYCLES = 48;
+  localparam int LEAD_IN = 2;
+  localparam logic [5:0] MIDDLE_TRIM = 6'b100000;
 
   logic [1:0] start_sync;
   logic       idle;
@@ -39,16 +49,62 @@ module sar_logic (
   logic [9:0] open_bit;
   logic [9:0] taken_zero;
 
+  logic [1:0] calibrate_sync;
+  logic       calibrate_last;
+  logic       calibrate_rose;
+  logic       request;
+  logic [5:0] warm_up;
+  logic       warm;
+  logic       start_search;
+  logic       searching;
+  logic [1:0] lead_in;
+  logic [2:0] trial;
+  logic [1:0] round;
+  logic       next_searching;
+  logic [1:0] next_lead_in;
+  logic [2:0] next_trial;
+  logic [1:0] next_round;
+  logic       last_comparison;
+  logic       open_rise;
+  logic       open_fall;
+  logic       ballot_open;
+  logic       vote;
+  logic       first_vote;
+  logic       second_vote;
+
   // synchronise start
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) start_sync <= 2'b00;
     else start_sync <= {start_sync[0], enable};
 
+  // synchronise calibrate
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      calibrate_sync <= 2'b00;
+      calibrate_last <= 1'b0;
+    end else begin
+      calibrate_sync <= {calibrate_sync[0], calibrate};
+      calibrate_last <= calibrate_sync[1];
+    end
+
+  assign calibrate_rose = calibrate_sync[1] && !calibrate_last;
+
+  // count the warm-up after reset
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) warm_up <= '0;
+    else if (!warm) warm_up <= warm_up + 6'd1;
+
+  assign warm = warm_up == 6'(WARM_UP_CYCLES - LEAD_IN);
+
   // step state
+  // A search starts only between conversions, and no conversion starts while
+  // one is asked for or running.
+  assign start_search = (request || calibrate_rose) && !searching && warm && (idle || state == DONE);
+
   always_comb begin
     next_idle  = 1'b0;
     next_state = state + 4'd1;
-    if (!start_sync[1] && (idle || state == DONE)) begin
+    if ((!start_sync[1] || request || calibrate_rose || searching) && (idle || state == DONE)) begin
       next_idle  = 1'b1;
       next_state = DONE;
     end
@@ -63,7 +119,53 @@ module sar_logic (
       state <= next_state;
     end
 
+  // step the search
+  // Two track cycles, then three comparisons for each trim bit from bit 5 down.
+  always_comb begin
+    next_searching = searching;
+    next_lead_in   = lead_in;
+    next_trial     = trial;
+    next_round     = round;
+    if (start_search) begin
+      next_searching = 1'b1;
+      next_lead_in   = 2'(LEAD_IN);
+      next_trial     = 3'd5;
+      next_round     = 2'd0;
+    end else if (searching && lead_in != 2'd0) begin
+      next_lead_in = lead_in - 2'd1;
+    end else if (searching && round != 2'd2) begin
+      next_round = round + 2'd1;
+    end else if (searching) begin
+      next_round = 2'd0;
+      next_trial = trial - 3'd1;
+      if (trial == 3'd0) next_searching = 1'b0;
+    end
+  end
+
+  assign last_comparison = lead_in == 2'd0 && trial == 3'd0 && round == 2'd2;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      request    <= 1'b0;
+      searching  <= 1'b0;
+      lead_in    <= '0;
+      trial      <= '0;
+      round      <= '0;
+      calibrated <= 1'b0;
+    end else begin
+      if (start_search) request <= 1'b0;
+      else if (calibrate_rose && !searching) request <= 1'b1;
+      searching <= next_searching;
+      lead_in   <= next_lead_in;
+      trial     <= next_trial;
+      round     <= next_round;
+      if (start_search) calibrated <= 1'b0;
+      else if (searching && !next_searching) calibrated <= 1'b1;
+    end
+
   // register phase outputs
+  // The search tracks with the top plates closed, so both comparator inputs
+  // sit on VCM.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sample <= 1'b0;
@@ -73,9 +175,10 @@ module sar_logic (
       valid  <= 1'b0;
       active <= '0;
     end else begin
-      sample <= !next_idle && next_state <= LAST_TRACK;
-      boost  <= !next_idle && next_state != 4'd0 && next_state <= LAST_TRACK;
-      hold   <= next_idle || next_state > LAST_TRACK;
+      sample <= (!next_idle && next_state <= LAST_TRACK) || next_searching;
+      boost  <= (!next_idle && next_state != 4'd0 && next_state <= LAST_TRACK)
+             || (next_searching && next_lead_in != 2'(LEAD_IN));
+      hold   <= (next_idle || next_state > LAST_TRACK) && !next_searching;
       clear  <= next_idle || next_state <= LAST_TRACK || next_state == DONE;
       valid  <= !next_idle && next_state == DONE;
       active <= '0;
@@ -87,7 +190,8 @@ module sar_logic (
   // The enable changes only while clk is low, so cmp_clk has no glitch.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) compare_enable <= 1'b0;
-    else compare_enable <= !idle && state >= FIRST_COMPARE - 4'd1 && state < LAST_COMPARE;
+    else compare_enable <= (!idle && state >= FIRST_COMPARE - 4'd1 && state < LAST_COMPARE)
+                        || (searching && lead_in <= 2'd1 && !last_comparison);
 
   assign cmp_clk = clk & compare_enable;
 
@@ -122,6 +226,47 @@ module sar_logic (
   assign gnd_n = one[9:1];
   assign gnd_p = taken_zero[9:1];
   assign ref_n = taken_zero[9:1];
+
+  // take each search decision
+  // The ballot opens at the rising edge of a comparison cycle and is cleared
+  // from the falling edge, so a ready after the falling edge counts as 0 like a
+  // missing one. open_rise and open_fall change on opposite edges, so their XOR
+  // has no glitch.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) open_rise <= 1'b0;
+    else open_rise <= open_rise ^ (next_searching && next_lead_in == 2'd0);
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) open_fall <= 1'b0;
+    else open_fall <= open_rise;
+
+  assign ballot_open = open_rise ^ open_fall;
+
+  always_ff @(posedge ready or negedge ballot_open)
+    if (!ballot_open) vote <= 1'b0;
+    else vote <= decision;
+
+  // search the trim
+  // The trim moves only at a falling edge, while cmp_clk is low. A majority of
+  // 1 means that the trial code is too high, so its bit is cleared.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      trim        <= MIDDLE_TRIM;
+      first_vote  <= 1'b0;
+      second_vote <= 1'b0;
+    end else if (searching && lead_in == 2'(LEAD_IN)) begin
+      trim <= MIDDLE_TRIM;
+    end else if (searching && lead_in == 2'd0) begin
+      case (round)
+        2'd0: first_vote <= vote;
+        2'd1: second_vote <= vote;
+        default: begin
+          if ((first_vote && second_vote) || (first_vote && vote) || (second_vote && vote))
+            trim[trial] <= 1'b0;
+          if (trial != 3'd0) trim[trial-3'd1] <= 1'b1;
+        end
+      endcase
+    end
 
   // load result
   always_ff @(posedge clk or negedge rst_n)

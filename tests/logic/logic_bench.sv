@@ -8,38 +8,49 @@ module logic_bench;
   localparam real EARLY = 0.05;
   localparam real NOISE_SIGMAS = 4.0;
   localparam int REPORTED = 60;
-  localparam int TIMEOUT_CYCLES = 2000;
+  localparam int TIMEOUT_CYCLES = 4000;
   localparam int IDLE = -1;
   localparam int UNCHECKED = -2;
+
+  // A search is counted as states SEARCH to SEARCH + 19: two track cycles,
+  // then three comparisons for each trim bit.
+  localparam int SEARCH = 100;
+  localparam int LEAD_IN = 2;
+  localparam int SEARCH_COMPARISONS = 18;
+  localparam int SEARCH_CYCLES = LEAD_IN + SEARCH_COMPARISONS;
+  localparam real WARM_UP_NS = 1460.0;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       enable = 1'b1;
+  logic       calibrate = 1'b0;
   logic       ready, decision;
   logic       model_ready, model_decision;
   logic       standin_ready = 1'b0;
   logic       standin_decision = 1'b0;
   logic       standin = 1'b0;
+  logic       search_standin = 1'b0;
   logic       model_bit = 1'b0;
-  logic       sample, boost, hold, cmp_clk, valid;
+  logic       sample, boost, hold, cmp_clk, valid, calibrated;
   logic [8:0] ref_p, gnd_p, ref_n, gnd_n;
+  logic [5:0] trim;
   logic [9:0] data;
   real        vin_p = 0.6, vin_n = 0.6, slope_p = 0.0, slope_n = 0.0;
 
-  assign ready = (standin && !model_bit) ? standin_ready : model_ready;
-  assign decision = (standin && !model_bit) ? standin_decision : model_decision;
+  assign ready = ((standin || search_standin) && !model_bit) ? standin_ready : model_ready;
+  assign decision = ((standin || search_standin) && !model_bit) ? standin_decision : model_decision;
 
   sar_logic logic_core (
-      .clk(clk), .rst_n(rst_n), .enable(enable), .ready(ready), .decision(decision),
-      .sample(sample), .boost(boost), .hold(hold), .cmp_clk(cmp_clk),
-      .ref_p(ref_p), .gnd_p(gnd_p), .ref_n(ref_n), .gnd_n(gnd_n),
-      .data(data), .valid(valid)
+      .clk(clk), .rst_n(rst_n), .enable(enable), .calibrate(calibrate), .ready(ready),
+      .decision(decision), .sample(sample), .boost(boost), .hold(hold), .cmp_clk(cmp_clk),
+      .ref_p(ref_p), .gnd_p(gnd_p), .ref_n(ref_n), .gnd_n(gnd_n), .trim(trim),
+      .data(data), .valid(valid), .calibrated(calibrated)
   );
 
   sar_adc_model converter (
       .vin_p(vin_p), .vin_n(vin_n), .slope_p(slope_p), .slope_n(slope_n),
       .sample(sample), .hold(hold), .cmp_clk(cmp_clk),
-      .ref_p(ref_p), .gnd_p(gnd_p), .ref_n(ref_n), .gnd_n(gnd_n),
+      .ref_p(ref_p), .gnd_p(gnd_p), .ref_n(ref_n), .gnd_n(gnd_n), .trim(trim),
       .ready(model_ready), .decision(model_decision)
   );
 
@@ -64,8 +75,9 @@ module logic_bench;
   endfunction
 
   // read the model parameters
-  // The bench needs the arrays, the offset and the noise to compute the ideal code.
-  real vref, vcm, offset, noise, parasitic_p, parasitic_n;
+  // The bench needs the arrays, the offset, the trim step and the noise to
+  // compute the ideal code.
+  real vref, vcm, offset, noise, parasitic_p, parasitic_n, trim_step;
   real cap_p[10], cap_n[10];
 
   task automatic read_parameters();
@@ -81,6 +93,7 @@ module logic_bench;
       else if (name == "vcm") vcm = value;
       else if (name == "offset") offset = value;
       else if (name == "noise") noise = value;
+      else if (name == "trim_step") trim_step = value;
       else if (name == "parasitic_p") parasitic_p = value;
       else if (name == "parasitic_n") parasitic_n = value;
       else if ($sscanf(name, "cap_p%d", index) == 1) cap_p[index] = value;
@@ -90,7 +103,15 @@ module logic_bench;
   endtask
 
   // convert with ideal timing
-  // Same charge equations as the model, without settling and noise.
+  // Same charge equations as the model, without settling and noise, and with
+  // the trim that the bench expects.
+  logic [5:0] bench_trim = 6'd32;
+  logic       bench_calibrated = 1'b0;
+
+  function automatic real trimmed_offset();
+    return offset - trim_step * (real'(bench_trim) - 32.0);
+  endfunction
+
   function automatic int reference_code(input real difference);
     real level_p[10], level_n[10];
     real sampled_p, sampled_n, total_p, total_n, top_p, top_n;
@@ -114,7 +135,7 @@ module logic_bench;
         top_p += cap_p[k] * (level_p[k] - sampled_p) / total_p;
         top_n += cap_n[k] * (level_n[k] - sampled_n) / total_n;
       end
-      high = top_n - top_p - offset > 0.0;
+      high = top_n - top_p - trimmed_offset() > 0.0;
       if (high) code += 1 << position;
       if (position > 0) begin
         level_p[position - 1] = high ? vref : 0.0;
@@ -201,11 +222,42 @@ module logic_bench;
   always @(negedge sample) standin_count = 0;
 
   always @(posedge cmp_clk)
-    if (standin) begin
+    if (standin && sample === 1'b0) begin
       int position;
       position = 9 - standin_count;
       standin_count++;
       if (position >= 0) respond(plan_values[position], plan_timing[9 - position]);
+    end
+
+  // stand in for the comparator in a search
+  // The plan gives the 18 comparisons in order, with the same timing letters.
+  logic [17:0] search_plan_values;
+  string       search_plan_timing;
+  int          search_standin_count;
+
+  function automatic logic [5:0] planned_trim(input logic [17:0] values, input string timing);
+    int ones;
+    planned_trim = 6'd32;
+    for (int trial = 5; trial >= 0; trial--) begin
+      ones = 0;
+      for (int round = 0; round < 3; round++) begin
+        int index;
+        index = 3 * (5 - trial) + round;
+        if ((timing[index] == "O" || timing[index] == "J") && values[17 - index]) ones++;
+      end
+      if (ones >= 2) planned_trim[trial] = 1'b0;
+      if (trial > 0) planned_trim[trial - 1] = 1'b1;
+    end
+  endfunction
+
+  always @(posedge sample) search_standin_count = 0;
+
+  always @(posedge cmp_clk)
+    if (search_standin && sample === 1'b1) begin
+      int index;
+      index = search_standin_count;
+      search_standin_count++;
+      if (index < SEARCH_COMPARISONS) respond(search_plan_values[17 - index], search_plan_timing[index]);
     end
 
   // track the conversion
@@ -229,13 +281,56 @@ module logic_bench;
   string      sampled_plan_timing;
   event       advanced;
 
+  // follow the searches
+  // search_due is set when the logic must search before its next conversion.
+  bit         search_due = 1'b0;
+  bit         after_release = 1'b0;
+  bit         check_warm_up = 1'b0;
+  int         searches = 0;
+  int         search_rises;
+  logic [2:0] votes;
+  logic [5:0] trim_at_rise;
+
+  function automatic bit in_search(input int at);
+    return at >= SEARCH && at < SEARCH + SEARCH_CYCLES;
+  endfunction
+
+  // The comparator's noise can turn any trial within a few sigma of the
+  // threshold, and the search then ends next to that trial.
+  function automatic real trim_window();
+    return 1.0 + NOISE_SIGMAS * converter.noise_scale * noise / trim_step;
+  endfunction
+
+  function automatic real ideal_trim();
+    real code;
+    code = 32.0 + offset / trim_step;
+    if (code < 0.0) code = 0.0;
+    if (code > 63.0) code = 63.0;
+    return code;
+  endfunction
+
   task automatic advance();
     int previous;
+    bit searched;
     previous = state;
+    searched = search_due;
     if (!rst_n) state = ($realtime - reset_time >= PERIOD) ? IDLE : UNCHECKED;
-    else if (sample === 1'b1 && (state == IDLE || state == 15)) state = 0;
+    else if (sample === 1'b1 && (state == IDLE || state == 15)) state = search_due ? SEARCH : 0;
     else if (state >= 0 && state < 15) state++;
+    else if (in_search(state) && state < SEARCH + SEARCH_CYCLES - 1) state++;
     else state = IDLE;
+
+    if (state == SEARCH) begin
+      search_due = 1'b0;
+      searches++;
+      search_rises = 0;
+      votes = '0;
+      bench_calibrated = 1'b0;
+      $display("logic_bench: search %0d starts at %0.3f ns, offset %0.2f mV", searches, $realtime,
+               offset * 1.0e3);
+    end
+    if (previous == SEARCH + SEARCH_CYCLES - 1) end_search();
+    if (state == 0) check(!search_due, "conversion started before the search");
 
     if (state == 0) begin
       conversions++;
@@ -256,8 +351,53 @@ module logic_bench;
     end
     ready_seen = 1'b0;
     if (previous == 15 && back_to_back)
-      check(state == 0, "no conversion followed state 15 with enable held high");
+      check(state == (searched ? SEARCH : 0), "no conversion followed state 15 with enable held high");
+    if (previous == IDLE && after_release && back_to_back) begin
+      after_release = 1'b0;
+      check(state == 0, "no conversion in the second cycle after the search");
+    end
     if (hold_idle) check(state == IDLE, "conversion running while it should be idle");
+  endtask
+
+  task automatic end_search();
+    real ideal, window;
+    ideal = ideal_trim();
+    window = trim_window();
+    bench_calibrated = 1'b1;
+    after_release = 1'b1;
+    check(search_rises == SEARCH_COMPARISONS,
+          $sformatf("cmp_clk rose %0d times in the search", search_rises));
+    if (search_standin) begin
+      check(trim === planned_trim(search_plan_values, search_plan_timing),
+            $sformatf("trim %0d for stand-in decisions %b timed %s, expected %0d", trim,
+                      search_plan_values, search_plan_timing,
+                      planned_trim(search_plan_values, search_plan_timing)));
+      $display("logic_bench: search %0d, stand-in decisions %b timed %s, trim %0d", searches,
+               search_plan_values, search_plan_timing, trim);
+    end else begin
+      check(real'(trim) >= ideal - window && real'(trim) <= ideal + window,
+            $sformatf("trim %0d for an offset of %0.3f mV, ideal %0.2f, allowed %0.2f codes either way",
+                      trim, offset * 1.0e3, ideal, window));
+      $display("logic_bench: search %0d, offset %0.3f mV, trim %0d, ideal %0.2f, residual %0.3f mV",
+               searches, offset * 1.0e3, trim, ideal, -trimmed_offset() * 1.0e3);
+    end
+  endtask
+
+  // take a search decision at the falling edge
+  // A ready after the falling edge counts as 0, and the third vote of a bit
+  // moves the trim that the bench expects.
+  task automatic take_vote(input real fall_time);
+    int cycle, trial, round;
+    cycle = state - SEARCH;
+    if (cycle == 0) bench_trim = 6'd32;
+    if (cycle < LEAD_IN) return;
+    trial = 5 - (cycle - LEAD_IN) / 3;
+    round = (cycle - LEAD_IN) % 3;
+    votes[round] = ready_seen && ready_time < fall_time - 0.0005 && ready_value;
+    if (round == 2) begin
+      if ((votes[0] + votes[1] + votes[2]) >= 2) bench_trim[trial] = 1'b0;
+      if (trial > 0) bench_trim[trial - 1] = 1'b1;
+    end
   endtask
 
   function automatic logic [35:0] expected_controls();
@@ -283,9 +423,9 @@ module logic_bench;
     logic [9:0] mask;
     int         low, high;
     real        window;
-    tracking = state >= 0 && state <= 3;
-    boosted = state >= 1 && state <= 3;
-    comparing = before_fall && state >= 5 && state <= 14;
+    tracking = (state >= 0 && state <= 3) || in_search(state);
+    boosted = (state >= 1 && state <= 3) || (in_search(state) && state > SEARCH);
+    comparing = before_fall && ((state >= 5 && state <= 14) || (in_search(state) && state >= SEARCH + LEAD_IN));
     expected = expected_controls();
 
     check(sample === tracking, $sformatf("sample %b, expected %b", sample, tracking));
@@ -293,6 +433,9 @@ module logic_bench;
     check(hold === !tracking, $sformatf("hold %b, expected %b", hold, !tracking));
     check(cmp_clk === comparing, $sformatf("cmp_clk %b, expected %b", cmp_clk, comparing));
     check(valid === (state == 15), $sformatf("valid %b, expected %b", valid, state == 15));
+    check(trim === bench_trim, $sformatf("trim %b, expected %b", trim, bench_trim));
+    check(calibrated === bench_calibrated,
+          $sformatf("calibrated %b, expected %b", calibrated, bench_calibrated));
     check({ref_p, gnd_p, ref_n, gnd_n} === expected,
           $sformatf("ref_p %b gnd_p %b ref_n %b gnd_n %b, expected %b %b %b %b",
                     ref_p, gnd_p, ref_n, gnd_n,
@@ -352,7 +495,7 @@ module logic_bench;
   // ignored. A ready at the falling edge itself may go either way, so the bench
   // takes the way the capacitor moved, which must be one of the two.
   always @(posedge ready)
-    if (state >= 5 && state <= 14 && !ready_seen) begin
+    if (((state >= 5 && state <= 14) || (in_search(state) && state >= SEARCH + LEAD_IN)) && !ready_seen) begin
       ready_seen = 1'b1;
       ready_time = $realtime;
       ready_value = decision;
@@ -367,6 +510,7 @@ module logic_bench;
 
   task automatic resolve(input real fall_time);
     int position;
+    if (in_search(state)) take_vote(fall_time);
     position = 14 - state;
     if (state >= 5 && state <= 14 && !decided[position]) begin
       if (ready_seen && ready_time < fall_time - 0.0005) begin
@@ -391,6 +535,10 @@ module logic_bench;
   always @(negedge rst_n) begin
     reset_time = $realtime;
     state = UNCHECKED;
+    bench_trim = 6'd32;
+    bench_calibrated = 1'b0;
+    search_due = 1'b0;
+    after_release = 1'b0;
   end
 
   // watch the controls between checks
@@ -429,10 +577,26 @@ module logic_bench;
   always @(posedge cmp_clk) begin
     #0;
     if (rst_n === 1'b1 && state != UNCHECKED) begin
-      cmp_rises++;
+      if (sample === 1'b1) search_rises++;
+      else cmp_rises++;
       check($realtime == rise_time, "cmp_clk rose away from the rising edge of clk");
+      if (check_warm_up) begin
+        check_warm_up = 1'b0;
+        check($realtime - release_time >= WARM_UP_NS,
+              $sformatf("first comparison %0.3f ns after rst_n rose", $realtime - release_time));
+        $display("logic_bench: first comparison %0.3f ns after rst_n rose", $realtime - release_time);
+      end
     end
   end
+
+  // hold the trim while the comparator compares
+  always @(posedge cmp_clk) trim_at_rise = trim;
+
+  always @(negedge cmp_clk)
+    if (rst_n === 1'b1) check(trim === trim_at_rise, "trim moved while cmp_clk was high");
+
+  always @(trim)
+    if (rst_n === 1'b1 && cmp_clk !== 1'b0) check(1'b0, $sformatf("trim changed to %b with cmp_clk %b", trim, cmp_clk));
 
   always @(posedge valid)
     if (rst_n === 1'b1 && state != UNCHECKED) valid_rises++;
@@ -512,6 +676,32 @@ module logic_bench;
       seen = state == wanted;
     end
     check(seen, $sformatf("%s: state %0d not reached within %0d cycles", what, wanted, cycles));
+  endtask
+
+  // set the comparator's offset
+  // The bench writes the model's own offset, so the ideal codes follow it.
+  task automatic set_offset(input real value);
+    offset = value;
+    converter.offset = value;
+  endtask
+
+  // raise calibrate while the logic runs
+  // The request is seen at the third rising edge after calibrate rises, and
+  // from then on no conversion may start before the search.
+  task automatic ask_search();
+    calibrate = 1'b1;
+    fork
+      begin
+        repeat (3) @(posedge clk);
+        search_due = 1'b1;
+      end
+    join_none
+  endtask
+
+  task automatic run_search(input string what, input int cycles);
+    wait_for_state(SEARCH, cycles, what);
+    wait_for_state(SEARCH + SEARCH_CYCLES - 1, SEARCH_CYCLES, what);
+    wait_for_state(IDLE, 1, what);
   endtask
 
   task automatic release_reset();
@@ -594,10 +784,113 @@ module logic_bench;
     wait_for_state(0, 6, "first conversion after the last reset");
     back_to_back = 1'b1;
     wait_for_state(15, 17, "last conversion");
+    use_model(0.0);
+
+    // calibrate after reset
+    // The model's comparator is noiseless until the last search, so that every
+    // trim can be held to one code of its ideal.
+    $display("logic_bench: reset released with calibrate high, offset -9 mV, noiseless comparator");
+    back_to_back = 1'b0;
+    @(negedge clk) rst_n = 1'b0;
+    converter.noise_scale = 0.0;
+    set_offset(-9.0e-3);
+    calibrate = 1'b1;
+    repeat (3) @(advanced);
+    #5.0 release_reset();
+    search_due = 1'b1;
+    check_warm_up = 1'b1;
+    run_search("search after reset", 50);
+    back_to_back = 1'b1;
+    wait_for_state(15, 17, "first conversion after the search");
+    use_model(0.0123);
+    wait_for_state(15, 17, "second conversion after the search");
+    use_model(-0.5);
+
+    // recalibrate while idle
+    wait_for_state(7, 17, "conversion before enable falls");
+    $display("logic_bench: recalibration with enable low, offset +5.3 mV");
+    back_to_back = 1'b0;
+    calibrate = 1'b0;
+    enable = 1'b0;
+    wait_for_state(IDLE, 20, "idle before the recalibration");
+    set_offset(5.3e-3);
+    repeat (3) @(advanced);
+    ask_search();
+    run_search("recalibration while idle", 6);
+    hold_idle = 1'b1;
+    repeat (6) @(advanced);
+    hold_idle = 1'b0;
+    use_model(0.0);
+    enable = 1'b1;
+    wait_for_state(0, 6, "conversion after the recalibration");
+    back_to_back = 1'b1;
+    wait_for_state(15, 17, "conversion after the recalibration");
+    use_model(0.9);
+
+    // recalibrate between conversions, beyond each end of the trim
+    $display("logic_bench: recalibration asked in state 6 with enable high, offset +14 mV");
+    calibrate = 1'b0;
+    @(advanced) set_offset(14.0e-3);
+    wait_for_state(6, 17, "conversion before the recalibration");
+    #4.0 ask_search();
+    run_search("recalibration between conversions", 30);
+    wait_for_state(15, 17, "conversion after the recalibration");
+    use_model(-0.02);
+    wait_for_state(15, 17, "conversion after the recalibration");
+    use_model(0.0);
+    $display("logic_bench: recalibration asked in state 15 with enable high, offset -14 mV");
+    calibrate = 1'b0;
+    @(advanced) set_offset(-14.0e-3);
+    wait_for_state(15, 17, "conversion before the recalibration");
+    #3.0 ask_search();
+    run_search("recalibration between conversions", 40);
+    wait_for_state(15, 17, "conversion after the recalibration");
+    use_model(0.0);
+
+    // search with stand-in decisions
+    $display("logic_bench: search on the stand-in comparator");
+    wait_for_state(7, 17, "conversion before enable falls");
+    back_to_back = 1'b0;
+    calibrate = 1'b0;
+    enable = 1'b0;
+    wait_for_state(IDLE, 20, "idle before the stand-in search");
+    search_plan_values = 18'b110_111_011_110_101_111;
+    search_plan_timing = "OLOONJOORJOOLONOOO";
+    search_standin = 1'b1;
+    repeat (2) @(advanced);
+    ask_search();
+    run_search("stand-in search", 6);
+    search_standin = 1'b0;
+
+    // reset in the middle of a search
+    $display("logic_bench: reset in comparison 8 of a search, released with calibrate high, noisy comparator");
+    calibrate = 1'b0;
+    converter.noise_scale = 1.0;
+    set_offset(2.1e-3);
+    repeat (3) @(advanced);
+    ask_search();
+    wait_for_state(SEARCH + LEAD_IN + 7, 30, "search before reset");
+    #20.0 rst_n = 1'b0;
+    #0.5;
+    check(trim === 6'd32 && calibrated === 1'b0 && sample === 1'b0 && hold === 1'b1 && cmp_clk === 1'b0,
+          $sformatf("reset during a search left trim %b calibrated %b sample %b hold %b cmp_clk %b",
+                    trim, calibrated, sample, hold, cmp_clk));
+    enable = 1'b1;
+    repeat (3) @(advanced);
+    #5.0 release_reset();
+    search_due = 1'b1;
+    check_warm_up = 1'b1;
+    run_search("search after the reset", 50);
+    back_to_back = 1'b1;
+    wait_for_state(15, 17, "conversion after the search");
+    use_model(0.3);
+    wait_for_state(15, 17, "last conversion");
     @(advanced);
 
-    check(results == MODEL_INPUTS + PLANS + 5, $sformatf("%0d results checked", results));
-    $display("logic_bench: %0d conversions, %0d results, %0d checks", conversions, results, checks);
+    check(results == MODEL_INPUTS + PLANS + 18, $sformatf("%0d results checked", results));
+    check(searches == 7, $sformatf("%0d searches", searches));
+    $display("logic_bench: %0d conversions, %0d results, %0d searches, %0d checks",
+             conversions, results, searches, checks);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -7,44 +7,49 @@ module logic_reset;
   localparam real PERIOD = 31.25;
   localparam real EARLY = 0.05;
   localparam int REPORTED = 40;
-  localparam int WIDTH = 51;
+  localparam int WIDTH = 59;
 
   // Both copies start from unknown registers. late_core powers up with rst_n
   // high and sees it fall later; early_core has rst_n low from time 0, set by
   // its declaration, so it sees no reset edge at all.
   logic clk = 1'b0;
   logic enable = 1'b0;
+  logic calibrate = 1'b0;
   logic ready = 1'b0;
   logic decision = 1'b0;
   logic late_rst_n = 1'b1;
   logic early_rst_n = 1'b0;
 
-  logic             late_sample, late_boost, late_hold, late_cmp_clk, late_valid;
+  logic             late_sample, late_boost, late_hold, late_cmp_clk, late_valid, late_calibrated;
   logic [8:0]       late_ref_p, late_gnd_p, late_ref_n, late_gnd_n;
+  logic [5:0]       late_trim;
   logic [9:0]       late_data;
-  logic             early_sample, early_boost, early_hold, early_cmp_clk, early_valid;
+  logic             early_sample, early_boost, early_hold, early_cmp_clk, early_valid, early_calibrated;
   logic [8:0]       early_ref_p, early_gnd_p, early_ref_n, early_gnd_n;
+  logic [5:0]       early_trim;
   logic [9:0]       early_data;
   logic [WIDTH-1:0] late_outputs, early_outputs;
 
   sar_logic late_core (
-      .clk(clk), .rst_n(late_rst_n), .enable(enable), .ready(ready), .decision(decision),
-      .sample(late_sample), .boost(late_boost), .hold(late_hold), .cmp_clk(late_cmp_clk),
-      .ref_p(late_ref_p), .gnd_p(late_gnd_p), .ref_n(late_ref_n), .gnd_n(late_gnd_n),
-      .data(late_data), .valid(late_valid)
+      .clk(clk), .rst_n(late_rst_n), .enable(enable), .calibrate(calibrate), .ready(ready),
+      .decision(decision), .sample(late_sample), .boost(late_boost), .hold(late_hold),
+      .cmp_clk(late_cmp_clk), .ref_p(late_ref_p), .gnd_p(late_gnd_p), .ref_n(late_ref_n),
+      .gnd_n(late_gnd_n), .trim(late_trim), .data(late_data), .valid(late_valid),
+      .calibrated(late_calibrated)
   );
 
   sar_logic early_core (
-      .clk(clk), .rst_n(early_rst_n), .enable(enable), .ready(ready), .decision(decision),
-      .sample(early_sample), .boost(early_boost), .hold(early_hold), .cmp_clk(early_cmp_clk),
-      .ref_p(early_ref_p), .gnd_p(early_gnd_p), .ref_n(early_ref_n), .gnd_n(early_gnd_n),
-      .data(early_data), .valid(early_valid)
+      .clk(clk), .rst_n(early_rst_n), .enable(enable), .calibrate(calibrate), .ready(ready),
+      .decision(decision), .sample(early_sample), .boost(early_boost), .hold(early_hold),
+      .cmp_clk(early_cmp_clk), .ref_p(early_ref_p), .gnd_p(early_gnd_p), .ref_n(early_ref_n),
+      .gnd_n(early_gnd_n), .trim(early_trim), .data(early_data), .valid(early_valid),
+      .calibrated(early_calibrated)
   );
 
   assign late_outputs = {late_sample, late_boost, late_hold, late_cmp_clk, late_ref_p, late_gnd_p,
-                         late_ref_n, late_gnd_n, late_data, late_valid};
+                         late_ref_n, late_gnd_n, late_trim, late_data, late_valid, late_calibrated};
   assign early_outputs = {early_sample, early_boost, early_hold, early_cmp_clk, early_ref_p, early_gnd_p,
-                          early_ref_n, early_gnd_n, early_data, early_valid};
+                          early_ref_n, early_gnd_n, early_trim, early_data, early_valid, early_calibrated};
 
   // run the clock
   always #(PERIOD / 2) clk = !clk;
@@ -66,16 +71,18 @@ module logic_reset;
 
   // name an output bit
   function automatic string bit_name(input int index);
-    if (index == 50) return "sample";
-    if (index == 49) return "boost";
-    if (index == 48) return "hold";
-    if (index == 47) return "cmp_clk";
-    if (index >= 38) return $sformatf("ref_p[%0d]", index - 38);
-    if (index >= 29) return $sformatf("gnd_p[%0d]", index - 29);
-    if (index >= 20) return $sformatf("ref_n[%0d]", index - 20);
-    if (index >= 11) return $sformatf("gnd_n[%0d]", index - 11);
-    if (index >= 1) return $sformatf("data[%0d]", index - 1);
-    return "valid";
+    if (index == 58) return "sample";
+    if (index == 57) return "boost";
+    if (index == 56) return "hold";
+    if (index == 55) return "cmp_clk";
+    if (index >= 46) return $sformatf("ref_p[%0d]", index - 46);
+    if (index >= 37) return $sformatf("gnd_p[%0d]", index - 37);
+    if (index >= 28) return $sformatf("ref_n[%0d]", index - 28);
+    if (index >= 19) return $sformatf("gnd_n[%0d]", index - 19);
+    if (index >= 13) return $sformatf("trim[%0d]", index - 13);
+    if (index >= 3) return $sformatf("data[%0d]", index - 3);
+    if (index == 2) return "valid";
+    return "calibrated";
   endfunction
 
   // count unknown output bits
@@ -142,6 +149,22 @@ module logic_reset;
     #(4 * PERIOD);
     release_reset();
     #(20 * PERIOD);
+
+    $display("logic_reset: calibrate high for 90 cycles, enable high");
+    calibrate = 1'b1;
+    #(90 * PERIOD);
+
+    $display("logic_reset: recalibration with enable low, reset in its tenth cycle, released with calibrate high");
+    enable = 1'b0;
+    calibrate = 1'b0;
+    #(20 * PERIOD);
+    calibrate = 1'b1;
+    #(13.4 * PERIOD);
+    assert_reset();
+    #(4 * PERIOD);
+    enable = 1'b1;
+    release_reset();
+    #(90 * PERIOD);
 
     $display("logic_reset: %0d instants checked, %0d output bits each", instants, WIDTH);
     $display("unknown_outputs = %0d", unknown);
