@@ -25,7 +25,7 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__dlygate4sd3_1 -pin X [get_ports ready]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports decision]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {enable rst_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {enable calibrate rst_n}]
 # The 5 fF output load stands for a kit buffer's input (2 fF) and its wire.
 set_load 0.005 [all_outputs]
 
@@ -41,15 +41,16 @@ set_input_delay -clock ready -max [expr {$period - 0.9}] [get_ports decision]
 set_input_delay -clock ready -min 9.625 [get_ports decision]
 
 # bound the asynchronous inputs
-# Enable enters through the start_sync synchroniser, and rst_n releases into the
-# state that its registers already hold, so neither has a cycle relationship
-# with clk. Each keeps a one-period bound instead.
-set_input_delay -clock clk 0 [get_ports {enable rst_n}]
-set_max_delay -ignore_clock_latency $period -from [get_ports {enable rst_n}]
-set_false_path -hold -from [get_ports {enable rst_n}]
+# Enable and calibrate enter through their own two-register synchronisers, and
+# rst_n releases into the state that its registers already hold, so none has a
+# cycle relationship with clk. Each keeps a one-period bound instead.
+set_input_delay -clock clk 0 [get_ports {enable calibrate rst_n}]
+set_max_delay -ignore_clock_latency $period -from [get_ports {enable calibrate rst_n}]
+set_false_path -hold -from [get_ports {enable calibrate rst_n}]
 
 # leave a kit buffer's delay at the outputs
 # Every output drives a kit buf_2 (cmp_clk a clkbuf_2) just outside the block,
-# which must switch before the next rising edge of clk.
+# which must switch before the next rising edge of clk. The trim leaves from the
+# falling edge, so its bound is half a period.
 set_output_delay -clock clk -max 0.3 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
