@@ -1,6 +1,6 @@
 # SAR conversion logic
 
-sar_logic runs the converter's 16-state conversion from a 32 MHz clock. It is SystemVerilog for sky130_fd_sc_hd (rtl/sar_logic.sv). A 4-bit state counter sets the track and hold phases and gates the comparator clock. The comparator's ready clocks each decision into a pair of registers that drive the capacitor controls directly, so a capacitor moves as soon as its decision is in. A separate register on the falling edge of clk takes any decision still missing as 0, so a slow comparison never stalls the conversion.
+sar_logic runs the converter's 16-state conversion from a 32 MHz clock. It is SystemVerilog for sky130_fd_sc_hd (rtl/sar_logic.sv). A 4-bit state counter sets the track and hold phases and gates the comparator clock. The comparator's ready clocks each decision into a pair of registers that drive the capacitor controls directly, so a capacitor moves as soon as its decision is in. A separate register on the falling edge of clk takes any decision still missing as 0, so a slow comparison never stalls the conversion. The same block trims the comparator's offset in the foreground: after reset when calibrate is high, and again whenever calibrate rises between conversions, it searches the 6-bit trim code with the comparator's inputs on VCM.
 
 ## Ports
 
@@ -9,6 +9,7 @@ sar_logic runs the converter's 16-state conversion from a 32 MHz clock. It is Sy
 | clk | input | 32 MHz clock, period 31.25 ns |
 | rst_n | input | Asynchronous reset, low holds the idle state |
 | enable | input | High to convert, synchronised by two registers |
+| calibrate | input | A rising edge asks for an offset calibration, synchronised by two registers. High when rst_n rises asks for one after the power-up wait |
 | ready | input | Delayed OR of the comparator outputs, takes the decision on its rising edge |
 | decision | input | Comparator output outp, 1 when vin_p − vin_n is above the threshold |
 | sample | output | High while the arrays track (states 0 to 3) |
@@ -17,8 +18,10 @@ sar_logic runs the converter's 16-state conversion from a 32 MHz clock. It is Sy
 | cmp_clk | output | clk gated to the first half of states 5 to 14 |
 | ref_p[8:0], gnd_p[8:0] | output | Capacitor k of array P to VREF or to ground, both low for VCM |
 | ref_n[8:0], gnd_n[8:0] | output | Capacitor k of array N to VREF or to ground, both low for VCM |
+| trim[5:0] | output | Comparator offset trim, unsigned. 32 adds no offset, and a higher code makes a decision of 1 more likely |
 | data[9:0] | output | Result, loaded when state 15 starts and held until the next one |
 | valid | output | High for the whole of state 15 |
+| calibrated | output | High from the end of a calibration until the next reset or the next calibration starts |
 
 ## Operation
 
@@ -39,6 +42,8 @@ Decision D(k+1) sets capacitor k. After a 1, ref_p[k] and gnd_n[k] rise, which l
 
 With enable held high the conversions follow each other every 16 cycles (2 MS/s). The first track starts at the third rising edge of clk after rst_n rises with enable high, between two and three cycles after the release, because enable passes through two registers. When enable falls, the conversion in progress runs to the end and loads its data, and one more conversion follows if enable fell during state 14 or 15. The logic then stays idle, and the next track starts at the third rising edge after enable rises.
 
+With calibrate low when rst_n rises, trim stays at 32 and calibrated stays low, and the conversions run exactly as described here.
+
 | Register | Clocked by | Reset value | Function |
 |---|---|---|---|
 | start_sync[1:0] | clk rising | 0 | Synchroniser of enable |
@@ -50,6 +55,45 @@ With enable held high the conversions follow each other every 16 cycles (2 MS/s)
 | one[9:0], zero[9:0] | ready rising | cleared by clear | Decisions taken |
 | late[9:0] | clk falling | cleared by clear | Bits taken as 0 by the fallback |
 | data[9:0] | clk rising | 0 | Result |
+| calibrate_sync[1:0], calibrate_last | clk rising | 0 | Synchroniser of calibrate and its previous value, for the rising edge |
+| request | clk rising | 0 | A calibration asked for and not started yet |
+| warm_up[5:0] | clk rising | 0 | Cycles since rst_n rose, held at 46 |
+| searching, lead_in[1:0], trial[2:0], round[1:0] | clk rising | 0 | Search in progress, its track cycles left, the trim bit under test and its comparison |
+| calibrated | clk rising | 0 | Output |
+| open_rise, open_fall | clk rising, clk falling | 0 | Their XOR opens the ballot for the first half of a comparison cycle |
+| vote | ready rising | cleared while the ballot is shut | Decision of the current search comparison |
+| first_vote, second_vote | clk falling | 0 | Decisions of the first two comparisons of the bit under test |
+| trim[5:0] | clk falling | 32 | Output |
+
+## Offset calibration
+
+A calibration is asked for by calibrate high when rst_n rises, or by a rising edge of calibrate later. calibrate passes through two registers like enable, so the request is seen at the third rising edge of clk. A search starts only while the logic is idle or at the end of a conversion. A request that arrives during a conversion lets that conversion finish and load its data, and the search takes the place of the next one. No conversion starts while a request is pending or a search runs, and a rising edge of calibrate during a search is ignored.
+
+After reset the comparator must not compare before the VCM buffer has settled, which is 2000 ns after the supply ramp starts. Because rst_n is held low for at least 540 ns of that ramp, the first comparison must come at least 1460 ns after rst_n rises. warm_up counts the rising edges of clk after the release, and the first comparison comes at the 49th edge, more than 1500 ns after it. A later request that finds warm_up full starts its search at once.
+
+The search lasts 20 cycles. For the first two the arrays track with their top-plate switches closed, so both comparator inputs sit on VCM with their real load, and the last 18 are comparisons. cmp_clk then pulses in the first half of every cycle, gated as in a conversion, while sample stays high and every capacitor control stays low.
+
+| Search cycle | sample | boost | hold | cmp_clk | trim during the cycle |
+|---|---|---|---|---|---|
+| 0 | 1 | 0 | 0 | low | the last code, set to 32 at the falling edge |
+| 1 | 1 | 1 | 0 | low | 32 |
+| 2 to 19 | 1 | 1 | 0 | first half | the trial code of the bit under test |
+
+The trim is found by successive approximation from bit 5 down. The trial code for bit b holds the bits already decided, bit b set and the lower bits clear. Each bit gets three comparisons (cycles 2 + 3·(5 − b) to 4 + 3·(5 − b)) and is decided by their majority. A majority of 1 means that the trial code is too high, so bit b is cleared. At the falling edge of the bit's third comparison the trim takes the decided bit and the next bit's trial bit together, so the code changes only while cmp_clk is low. The final code is in place at the falling edge of cycle 19.
+
+Each search comparison is taken by vote, a register clocked by ready like the conversion's bit registers. Its ballot opens at the rising edge of a comparison cycle and is cleared from the falling edge, so a ready that has not risen by the falling edge counts as 0, as in a conversion, and a late ready cannot change a later vote. A ready at the falling edge itself counts either way and can leave one trim register metastable, which then has half a cycle to settle before the next comparison. Only one trim bit depends on each vote.
+
+At the rising edge after cycle 19 the logic goes idle (sample low, hold high) and calibrated rises. With enable high the next conversion tracks one cycle later. calibrated falls at the rising edge that starts a search and is cleared by rst_n. rst_n low also sets trim to 32 at once, even in the middle of a search, and the next calibration after the release waits for warm_up again.
+
+| Event, calibrate and enable high when rst_n rises | Rising edge of clk after the release |
+|---|---|
+| Search starts (sample rises) | 47th |
+| First comparison | 49th |
+| Last comparison | 66th |
+| calibrated rises, sample falls | 67th |
+| First conversion starts tracking | 68th |
+
+After reset the two track cycles fall inside the wait, so the search ends 18 cycles after it. A calibration between conversions has no wait and takes 21 cycles from the end of the last conversion to the start of the next: the 20 cycles of the search and one idle cycle.
 
 ## Missing decisions
 
@@ -72,7 +116,28 @@ The logic testbench (tests/logic/logic_bench.sv) wires sar_logic to the real-num
 - the capacitor controls after every decision, against the decisions it saw on ready, and that controls rise only for the capacitor of the decision in progress, never drive a plate to VREF and ground at once and fall only at the park,
 - sample, boost, hold, cmp_clk and valid in every state, ten cmp_clk pulses and one valid pulse per conversion, data stable while valid is high and equal to the decisions taken,
 - data against an ideal SAR computed in the testbench from the same arrays and offset, within 4 sigma of the model's noise, for 15 DC inputs from −1.3 V to +1.3 V and five more conversions around the enable and reset cases,
-- 16 cycles per conversion with enable high, the idle state with rst_n low and with enable low, and the first track at least one cycle after rst_n rises, including a release 0.2 ns before a rising edge.
+- 16 cycles per conversion with enable high, the idle state with rst_n low and with enable low, and the first track at least one cycle after rst_n rises, including a release 0.2 ns before a rising edge,
+- trim and calibrated at every check against the values that the testbench expects, so trim stays at 32 and calibrated low wherever calibrate stayed low.
+
+The calibration cases follow. The testbench keeps its own count of the search cycles from the rising edge of sample and works out the trim it expects from the decisions it saw on ready, with a ready after the falling edge taken as 0. It sets the model's offset by writing converter.offset, and holds the model's comparator noiseless (converter.noise_scale = 0) until the last search so that every trim can be held to one code of its ideal, 32 + offset/trim_step clipped to 0 and 63. The model's trim_step is 0.4 mV.
+
+| Case | Offset | Expected trim |
+|---|---|---|
+| rst_n released with calibrate and enable high | −9 mV | 9.5 ± 1 |
+| Recalibration while idle with enable low | +5.3 mV | 45.25 ± 1 |
+| Recalibration asked in state 6 with enable high | +14 mV | 63 |
+| Recalibration asked in state 15 with enable high | −14 mV | 0 |
+| Search on the stand-in comparator, with late, runt and missing readys | | 42, from the stand-in's votes |
+| rst_n low in the eighth comparison of a search, then released with calibrate and enable high | +2.1 mV, noisy | 37.25 ± 4, one code and 4 sigma of the comparator noise |
+
+In every case it checks:
+
+- no conversion starting while a search is due, and no cmp_clk pulse before the first comparison, which comes at least 1460 ns after rst_n rises,
+- sample, boost, hold, cmp_clk, valid and the capacitor controls in every search cycle, and exactly 18 cmp_clk pulses per search,
+- the trim in every cycle against the code that the testbench expects, and no change of trim while cmp_clk is high,
+- calibrated low from the start of a search and high after its end, and the next conversion one cycle after the search with enable high,
+- trim 32, calibrated low, sample low, hold high and cmp_clk low 0.5 ns after rst_n falls in the middle of a search,
+- the data of the conversions after each calibration against the ideal code with the trimmed offset.
 
 For ten conversions a stand-in drives ready and decision in place of the model. Each decision is given a timing.
 
@@ -86,29 +151,39 @@ For ten conversions a stand-in drives ready and decision in place of the model. 
 | Never | none | 0 |
 | Model | the model decides | the model's decision, and the code within one LSB of the ideal one |
 
-The reset test (tests/logic/logic_reset.sv) holds two copies of sar_logic with every input defined and the registers unknown at power-up. One copy has rst_n low from time 0 and the other sees it fall after 2.3 cycles. It counts every output bit that is X or Z just before each clk edge, from one cycle after reset falls and from one cycle after it rises, with enable low, through two conversions and through a reset during a conversion.
+The reset test (tests/logic/logic_reset.sv) holds two copies of sar_logic with every input defined and the registers unknown at power-up. One copy has rst_n low from time 0 and the other sees it fall after 2.3 cycles. It counts every output bit, trim and calibrated included, that is X or Z just before each clk edge, from one cycle after reset falls and from one cycle after it rises. It runs with enable low, through conversions, through a reset during a conversion, through a calibration with calibrate raised after the release, and through a reset in the tenth cycle of a recalibration that is released with calibrate high.
 
 ## Results
 
-These figures come from `python3 tests/logic/run_logic.py` and from `signoff sim signoff/sar_adc.toml logic --corner tt`, both run on 2026-12-25 with Icarus Verilog 13.0 on the RTL with the priority of a captured 1. The two gave the same figures.
+These figures come from `python3 tests/logic/run_logic.py` and from `signoff sim signoff/sar_adc.toml logic --corner tt`, both run on 2026-12-25 with Icarus Verilog 13.0 on the RTL with the offset calibration. The two gave the same figures.
 
 | Figure | Limit | Value |
 |---|---|---|
 | failures (logic_bench) | 0 | 0 |
-| unknown_outputs (logic_reset) | 0 | 0, 432 instants of 51 output bits |
-| failures with tests/faults/logic_control_swap.patch applied | more than 0 | 613 |
-| Conversions checked by logic_bench | | 30 with data, 7808 checks |
+| unknown_outputs (logic_reset) | 0 | 0, 1294 instants of 59 output bits |
+| failures with tests/faults/logic_control_swap.patch applied | more than 0 | 879 |
+| Conversions and searches checked by logic_bench | | 43 conversions with data, 7 searches (one cut by reset), 18702 checks |
 
-Before the fix, the same testbench gave 59 failures, every one from conversions 24 and 25, which have a ready at the falling edge. Conversion 25 then gave code 768 where the ideal code is 512.
+| Search of the logic testbench | Offset | Trim | Ideal | Residual offset |
+|---|---|---|---|---|
+| After reset | −9 mV | 9 | 9.50 | −0.2 mV |
+| While idle | +5.3 mV | 45 | 45.25 | −0.1 mV |
+| Between conversions, high end | +14 mV | 63 | 63 | −1.6 mV |
+| Between conversions, low end | −14 mV | 0 | 0 | +1.2 mV |
+| Stand-in comparator | | 42 | 42 | |
+| After a reset in the middle of a search, noisy comparator | +2.1 mV | 36 | 37.25 | −0.5 mV |
 
-The routed logic from `flow/run_flow.py` (the command bench logic_flow) closes with 0.036 ns of setup slack at the slow corner (ss, 1.60 V, -40 C), 0.207 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), both with a 5% derate, and no routing violation (2026-12-25). The note 'Decision path at zero setup margin in the flow' gives the history of the setup path.
+The first comparison came 1526.24 ns after rst_n rose in both searches after reset. rst_n rose 5 ns after a rising edge of clk, so the 49th edge came 26.24 ns plus 48 periods later.
+
+Before the fix of the previous section, the same testbench gave 59 failures, every one from conversions 24 and 25, which have a ready at the falling edge. Conversion 25 then gave code 768 where the ideal code is 512. The notes 'Model top plates off VCM during a search' and 'Noisy search ends more than a code from its ideal' give the two failures met while the calibration was added.
+
+The routed logic from `flow/run_flow.py` (the command bench logic_flow) closes with 0.191 ns of setup slack at the slow corner (ss, 1.60 V, -40 C), 0.208 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), both with a 5% derate, and no routing violation (`signoff sim signoff/sar_adc.toml logic_flow --corner tt`, 2026-12-25, with the offset calibration). The worst setup path is still the decision port into a bit register through its enable mux. The search adds no path near it. The vote reaches trim at the falling edge with 6.0 ns of slack, and every asynchronous clear, the ballot's included, meets its recovery check against ready with at least 4.0 ns. The run took 152 s of wall time and 213 s of CPU (`python3 flow/run_flow.py`, same day). Before the calibration the same path closed at 0.036 ns, and the note 'Decision path at zero setup margin in the flow' gives its history.
 
 Each testbench takes well under a second of CPU time.
 
 | Run | CPU time |
 |---|---|
-| logic_bench, compile and run | 0.03 s to 0.04 s, and 0.18 s to 0.19 s |
-| logic_reset, compile and run | 0.02 s, and 0.03 s to 0.05 s |
-| The whole script, user and system time | 0.43 s to 0.48 s |
+| logic_bench, compile and run | 0.03 s to 0.04 s, and 0.17 s to 0.33 s |
+| logic_reset, compile and run | 0.01 s to 0.02 s, and 0.03 s to 0.10 s |
 
 The planted fault (tests/faults/logic_control_swap.patch) exchanges ref_p[5] and ref_n[5]. It is applied with `patch -p1` from the project root and needs no build step, because the script compiles the RTL itself.
