@@ -50,7 +50,7 @@ xcdac top array8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd 0 0 0 0 0 0 0 0 0 
 
 * use gear integration, because trapezoidal ringing on the kit buffer edges
 * reads as up to 0.2 V of false oxide stress at ff_hot
-.option method=gear
+.option method=gear klu
 
 .control
 echo "running 3 conversions"

@@ -4,9 +4,12 @@
 
 * supplies through their source impedances
 * The supply ramps up, so every bench starts the converter from power-up.
+* VREF ramps with it. A reference that stands while vdd is still low finds the
+* arrays' VREF drivers on, because their gates then sit at ground, and the
+* VCM swing that follows drives the comparator's tail below ground.
 vsupply vdd_source 0 pwl(0 0 20n {vdd})
 rsupply vdd_source vdd 0.5
-vreference vref_source 0 {vref}
+vreference vref_source 0 pwl(0 0 20n {vref})
 rreference vref_source vref 10
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm_in 50
@@ -17,7 +20,7 @@ rclock clock_source clk_in 50
 * Reset is released 540 ns after the supply starts, past the power-up time
 * of the VCM buffer, so no conversion runs on a VCM still rising.
 vreset rst_n 0 pwl(0 0 540n 0 540.5n {vdd})
-venable enable 0 {vdd}
+* Each deck drives enable and calibrate.
 
 * converter
 xadc vin_p vin_n vcm_in vref clk_in clk
@@ -27,11 +30,12 @@ xadc vin_p vin_n vcm_in vref clk_in clk
 + ref_n8 ref_n7 ref_n6 ref_n5 ref_n4 ref_n3 ref_n2 ref_n1 ref_n0
 + gnd_n8 gnd_n7 gnd_n6 gnd_n5 gnd_n4 gnd_n3 gnd_n2 gnd_n1 gnd_n0
 + ready decision vdd 0 sar_adc
-xlogic clk rst_n enable ready decision
+xlogic clk rst_n enable calibrate ready decision
 + sample boost hold cmp_clk
 + ref_p8 ref_p7 ref_p6 ref_p5 ref_p4 ref_p3 ref_p2 ref_p1 ref_p0
 + gnd_p8 gnd_p7 gnd_p6 gnd_p5 gnd_p4 gnd_p3 gnd_p2 gnd_p1 gnd_p0
 + ref_n8 ref_n7 ref_n6 ref_n5 ref_n4 ref_n3 ref_n2 ref_n1 ref_n0
 + gnd_n8 gnd_n7 gnd_n6 gnd_n5 gnd_n4 gnd_n3 gnd_n2 gnd_n1 gnd_n0
-+ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
++ trim5 trim4 trim3 trim2 trim1 trim0
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid calibrated
 + vdd 0 sar_logic

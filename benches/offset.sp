@@ -6,11 +6,18 @@ SAR ADC offset at zero input
 * draw device mismatch
 .param mc_mm_switch=1
 
+* convert with calibrate low
+venable enable 0 {vdd}
+vcalibrate calibrate 0 0
+
 * zero input
 vinput_p input_p 0 {vcm}
 vinput_n input_n 0 {vcm}
 rinput_p input_p vin_p 100
 rinput_n input_n vin_n 100
+
+* solve with KLU
+.option klu
 
 * run a warm-up and one conversion
 * The largest step is given apart from the print step, because ngspice

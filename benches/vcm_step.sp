@@ -75,6 +75,9 @@ Xbuffer vcm_in vcm vdd 0 sar_vcm_buffer
 
 .save v(vcm) v(vcm_in) v(xbuffer.x) v(vdd_source) v(vref_source)
 
+* solve with KLU
+.option klu
+
 .control
 * find the operating point
 op

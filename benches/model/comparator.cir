@@ -2,6 +2,9 @@ model block run: comparator offset and delay
 
 .include setup.spice
 
+* solve with KLU
+.option klu
+
 * feed the supplies
 Vcomparator comparator_source 0 {vdd}
 Rcomparator comparator_source vdd_comparator 0.5

@@ -2,6 +2,9 @@ model block run: capacitor settling
 
 .include setup.spice
 
+* solve with KLU
+.option klu
+
 * feed the supplies through their source impedances
 Vsupply supply_source 0 {vdd}
 Rsupply supply_source vdd 0.5
