@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -79,6 +78,16 @@ def write_setup(setting, name, runs, *includes):
     (setting["folder"] / name).write_text("\n".join(lines) + "\n")
 
 
+def copy_deck(setting, name):
+    # Fill in the corner's levels and the spectrum record's tone.
+    text = (DECKS / name).read_text()
+    fields = {"@HALF@": f"{setting['vdd'] / 2:.4f}", "@VDD@": f"{setting['vdd']:.4f}",
+              "@AMPLITUDE@": f"{SPECTRUM_AMPLITUDE / 2:.9g}", "@FREQUENCY@": f"{SAMPLER_FREQUENCY:.12g}"}
+    for field, value in fields.items():
+        text = text.replace(field, value)
+    (setting["folder"] / name).write_text(text)
+
+
 def comparator_probe(netlist):
     # Copy the comparator with its first-stage outputs as two more ports.
     # Every device line stays as drawn, so the noise run biases the very
@@ -99,11 +108,8 @@ def run_blocks(setting):
     folder = setting["folder"]
     write_setup(setting, "setup.spice", "block runs", ROOT / "spice" / "sar_dac.spice")
     (folder / "comparator_probe.spice").write_text(comparator_probe(setting["netlist"]))
-    for deck in DECKS.glob("*.cir"):
-        shutil.copy(deck, folder / deck.name)
-    text = (DECKS / "blocks.sp").read_text()
-    text = text.replace("@HALF@", f"{setting['vdd'] / 2:.4f}").replace("@VDD@", f"{setting['vdd']:.4f}")
-    (folder / "blocks.sp").write_text(text)
+    for deck in [*DECKS.glob("*.cir"), DECKS / "blocks.sp"]:
+        copy_deck(setting, deck.name)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
 
     output = run(["ngspice", "-b", "blocks.sp"], folder, "blocks.log", "running the block simulations")
@@ -304,18 +310,27 @@ def transistor_codes(setting):
     (folder / "sar_logic_cosim.spice").write_text(logic)
     write_setup(setting, "setup_converter.spice", "transistor conversions", ROOT / "spice" / "sar_adc.spice",
                 "sar_logic_cosim.spice")
-    run(["ngspice", "-b", "converter.cir"], folder, "converter.log", "running the transistor conversions")
+    output = run(["ngspice", "-b", "converter.cir"], folder, "converter.log", "running the transistor conversions")
     time, signals = dc_transfer.read_wrdata(folder / "codes.txt", dc_transfer.SIGNALS)
     found = [code for _, code in dc_transfer.codes(time, signals, setting["vdd"])]
     if len(found) != len(DC_INPUTS) + 1:
         raise BenchError(f"the transistor run gave {len(found)} conversions, expected {len(DC_INPUTS) + 1}")
-    return found[1:]
+
+    # read the VCM error at each used sampling instant
+    errors = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "vcm_error":
+            errors[int(fields[1])] = float(fields[2])
+    if sorted(errors) != list(range(2, len(DC_INPUTS) + 2)):
+        raise BenchError(f"the transistor run gave VCM errors for conversions {sorted(errors)}")
+    return found[1:], [errors[conversion] for conversion in sorted(errors)]
 
 
 def dc_bench(setting):
     parameters(setting)
     folder = setting["folder"]
-    transistor = transistor_codes(setting)
+    transistor, vcm_errors = transistor_codes(setting)
 
     # Run the model without comparator noise, because the transistor
     # run has none: ngspice devices are silent in a transient.
@@ -329,6 +344,9 @@ def dc_bench(setting):
         print(f"input{index}_mv = {volts * 1e3:.3f}")
         print(f"transistor_code{index} = {theirs}")
         print(f"model_code{index} = {ours}")
+    for index, error in enumerate(vcm_errors, start=1):
+        print(f"vcm_error{index}_mv = {error:.4f}")
+    print(f"vcm_error_mv = {max(vcm_errors):.4f}")
     print(f"code_difference_lsb = {max(abs(int(a) - int(b)) for a, b in zip(model, transistor))}")
 
 

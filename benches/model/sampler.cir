@@ -2,6 +2,9 @@ model block run: sampler tracking
 
 .include setup.spice
 
+* solve with KLU
+.option klu
+
 * feed the supplies
 Vmain main_source 0 {vdd}
 Rmain main_source vdd 0.5
@@ -10,8 +13,9 @@ Rreference reference_source vref 10
 Vcommon common_source 0 {vcm}
 Rcommon common_source vcm 10
 
-* drive a -0.5 dBFS tone near Nyquist, half on each input
-.param amplitude=0.56636 frequency=0.99560546875meg
+* drive the spectrum record's tone, half on each input
+* model_bench.py writes the amplitude and frequency from the record's own constants.
+.param amplitude=@AMPLITUDE@ frequency=@FREQUENCY@
 Vinput_p input_p 0 sin({vcm} {amplitude} {frequency})
 Rinput_p input_p vin_p 100
 Vinput_n input_n 0 sin({vcm} {-amplitude} {frequency})
