@@ -31,13 +31,13 @@ set_load 0.005 [all_outputs]
 
 # time decision against ready
 # Each decision is captured by the ready edge that follows it, so its delay counts
-# from the ready edge before. Decision (outp) leads ready by 1.088 ns at ss_cold and
-# 0.947 ns at ff_hot with the three delay cells of the top level (comparator
-# testbench, 2026-12-25), less the zero-load delay of the kit buf_1 that drives
-# the decision port (0.15 ns slow, 0.04 ns fast), which the driving cell leaves
-# out. It holds until the comparator resets after the falling edge of clk,
-# 9.625 ns after the latest ready.
-set_input_delay -clock ready -max [expr {$period - 0.9}] [get_ports decision]
+# from the ready edge before. Decision (outp) leads ready by 1.044 ns at ss_cold and
+# 0.922 ns at ff_hot with the three delay cells of the top level and the latch
+# node loads of the comparator (comparator testbench, 2026-12-25), less the
+# zero-load delay of the kit buf_1 that drives the decision port (0.15 ns slow,
+# 0.04 ns fast), which the driving cell leaves out. It holds until the comparator
+# resets after the falling edge of clk, 9.625 ns after the latest ready.
+set_input_delay -clock ready -max [expr {$period - 0.85}] [get_ports decision]
 set_input_delay -clock ready -min 9.625 [get_ports decision]
 
 # bound the asynchronous inputs

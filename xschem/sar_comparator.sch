@@ -195,4 +195,17 @@ C {devices/capa.sym} 1800 200 0 0 {name=CW14 m=1 value=40f}
 C {devices/lab_pin.sym} 1800 170 0 0 {name=l116 lab=tail}
 C {devices/lab_pin.sym} 1800 230 0 0 {name=l117 lab=vss}
 T {Pair n-well to substrate} 1840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -400 0 0 {name=MXP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -430 0 0 {name=l2000 lab=vss}
+C {devices/lab_pin.sym} 2180 -400 0 0 {name=l2001 lab=x_p}
+C {devices/lab_pin.sym} 2220 -370 0 0 {name=l2002 lab=vss}
+C {devices/lab_pin.sym} 2220 -400 0 0 {name=l2003 lab=vss}
+T {Latch node load. It holds x_p against the precharge
+pfet's clock feedthrough, which took x_p to 1.90 V at tt} 2260 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -400 0 0 {name=MXN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -430 0 0 {name=l2010 lab=vss}
+C {devices/lab_pin.sym} 2480 -400 0 0 {name=l2011 lab=x_n}
+C {devices/lab_pin.sym} 2520 -370 0 0 {name=l2012 lab=vss}
+C {devices/lab_pin.sym} 2520 -400 0 0 {name=l2013 lab=vss}
+T {Latch node load, as MXP} 2560 -360 0 0 0.2 0.2 {}
 T {Wire estimates until layout} -300 120 0 0 0.2 0.2 {}

@@ -36,6 +36,7 @@ The pair's n-well is tied to the tail rather than to vdd. In reset the tail foll
 | MLP1, MLP2, MP1, MP2 | 1 / 0.15 | Latch pull-ups and precharge |
 | MT2 | 2 / 0.15 | Latch tail |
 | MOP1, MOP2, MON1, MON2 | 2 / 0.15, 1 / 0.15 | Output inverters for the OR and the register |
+| MXP, MXN | 1 / 0.5, gate capacitors | Load the latch nodes against the clock feedthrough of MP1 and MP2, which took x_p and x_n to 1.90 V at tt |
 
 The wire loads CW0 to CW14 are estimates until the cell is drawn. CW14 (40 fF) stands for the pair's n-well to the substrate.
 
@@ -54,7 +55,7 @@ signoff sim signoff/sar_adc.toml comparator --corner ss_cold
 | captured_ok | 1 when the register took each decision |
 | comparator_uw | Supply power at 20 M decisions per second |
 
-The gate oxide of the input pair is judged in convert_dc (stress_comparator in its log, part of stress_v). The results of 2026-12-25 on the schematic are these.
+The gate oxide of every device of the cell is judged in convert_dc (stress_comparator in its log, part of stress_v). The results of 2026-12-25 on the schematic are these.
 
 | Corner | decision_ns | ready_lead_ns | comparator_uw | stress_comparator (convert_dc) |
 |---|---|---|---|---|
