@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Twelve findings (R1 to R12) came from that review, two more cases (S1, S2) from a second reading of the plan, and R13 to R24 from a review of the first whole converter. Each row gives the failing case, its severity, the fix, the test or run that covers it, and its result so far.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Twelve findings (R1 to R12) came from that review, two more cases (S1, S2) from a second reading of the plan, R13 to R24 from a review of the first whole converter, and R25 to R30 from a review of the landed model and logic. Each row gives the failing case, its severity, the fix, the test or run that covers it, and its result so far.
 
 Results come from the last CI run of 2026-12-25 on a clean clone (README, Run times), in which every converter bench and every model block run simulates the extracted CDAC and the schematics of the other blocks, unless the row names another run.
 
@@ -205,7 +205,59 @@ These findings came from reading the netlists, the notes and the pending list of
      - model_linearity and the capacitor 7 fault.
      - Met: model_linearity counts missing codes on a second pass of the same ramp with the comparator noise off. Under the capacitor 7 fault the noiseless pass has 2 missing codes and the noisy pass a DNL of 1.178 LSB. Without the fault every one of the thirty records has none.
 
+Findings of the review of the model and logic landing
+-----------------------------------------------------
+
+These findings came from reading the landed converter's netlists, notes, benches and pending list, and from repeating its runs (the whole CI, convert_dc with other inputs, the block benches at five crossings, model_dc at ss, 125 C and 1.62 V, and convert_dc's first 1600 ns with each of ngspice's two matrix solvers). R25 and R29 belong to the next step of the work, which draws the comparator and the bootstrapped switch and checks the model on a transistor record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R25
+     - The model has no comparator kick, which follows the switch pattern, and model_agreement runs at the nominal corners only, with two inputs on a code transition.
+     - Medium
+     - A kick term from a block run of the comparator with both arrays held in VREF and ground patterns; a near-Nyquist transistor record against the model at ss, 125 C, 1.62 V.
+     - model_dc at every corner; the record's code differences in the datasheet.
+     - Not built in this change; it belongs to the next step. model_agreement stays at 1 LSB at tt (``signoff sim ... model_dc --corner tt``, 2026-12-25).
+   * - R26
+     - stress_v covered the bootstrap and the comparator's input pair only, while clk_b, the latch nodes and the tail went past the rail at ff_hot.
+     - High
+     - stress_v over every MOSFET of sar_bootstrap, sar_comparator, sar_vcm_buffer and the CDAC's switches and drivers (benches/make_stress_measures.py walks the hierarchy).
+     - convert_dc stress_v at every corner (gate_stress, gate_stress_ff_hot).
+     - Built. convert_dc with the extracted CDAC (``signoff sim``, 2026-12-25) gives stress_v 1.874 V at tt (comparator; CDAC drivers 1.869 V, bootstrap 1.864 V, VCM buffer 1.574 V) and 1.845 V at ss_cold (bootstrap) against 1.98 V. The wider measure found two faults, both mended: a VREF standing before vdd drove the comparator's tail to -0.41 V at power-up (2.211 V at tt, note 'Comparator tail below ground when VREF stands before vdd'), and the precharge pfets' feedthrough took the latch nodes to 1.90 V at tt (note 'Latch nodes over the rail from the precharge pfets'). The clk_b kick reaches 1.858 V at tt and does not set the figure, so it was left as it is.
+   * - R27
+     - model_dc's transistor run forced node X of the VCM buffer to vcm, so the buffer recovered for about a microsecond after the release.
+     - Medium
+     - No node is forced; the operating point sets every bias, and the bench prints the VCM error at the sampling instant of each compared conversion.
+     - model_dc, row model_dc_bias (at most 1.17 mV).
+     - Met at tt: the eight errors are 0.07 mV to 0.22 mV, and the codes are those of the run with the forced node (``signoff sim ... model_dc --corner tt``, 2026-12-25). The other corners are in the CI run.
+   * - R28
+     - The clean-clone CI took 175.7 CPU minutes before the calibration, with Sparse 1.3 as ngspice's solver.
+     - Medium
+     - ``.option klu`` in every transient deck and model block run (not in the .noise run).
+     - CI CPU and wall time in the README.
+     - @R28@
+   * - R29
+     - The rows are met on the 0.47 %·µm MIM matching that the sign-off draws; no record shows the margin at the kit's older 2.8 %·µm.
+     - Low
+     - model_linearity and model_spectrum with the capacitor draw scaled to 2.8 %·µm, as a make target recorded in the datasheet.
+     - The make target, once.
+     - Not run in this change; it belongs to the next step.
+   * - R30
+     - At ff_hot the limit of 1.98 V is the supply itself, so any Miller kick of a rail-to-rail node past a rail exceeds it.
+     - Medium
+     - gate_stress binds at tt and ss_cold, and gate_stress_ff_hot at ff_hot alone carries three recorded attempts as out of reach.
+     - gate_stress and gate_stress_ff_hot in CI.
+     - Built. gate_stress holds at tt and ss_cold (R26). gate_stress_ff_hot gives 2.071 V at ff_hot (comparator, clock-edge overshoot; bootstrap 2.039 V, CDAC drivers 2.047 V) and stands in the pending list with its attempts.
+
 Observations outside the rows
 -----------------------------
 
-At ff_hot, comparator nodes other than the input pair go beyond the 1.98 V supply for a fraction of a nanosecond in convert_dc: clk_b reaches 2.151 V through the kick-cancel capacitors when the top plates jump, the latch nodes 2.095 V from the clock feedthrough of the precharge pfets, the tail 2.023 V, and the kit clock buffer of the comparator 2.04 V. These were read from a copy of the deck with the comparator's nodes saved (schematic CDAC and 4 µm kick cancel, 2026-12-25). No row judges those devices, because stress_v covers the bootstrap and the comparator's input pair only, and the lvt dummies they replaced gave the same figures within 30 mV.
+At ff_hot, comparator nodes other than the input pair go beyond the 1.98 V supply for a fraction of a nanosecond in convert_dc: clk_b through the kick-cancel capacitors when the top plates jump, the latch nodes from the clock feedthrough of the precharge pfets, the tail, and the kit clock buffer of the comparator. These were first read from a copy of the deck with the comparator's nodes saved (schematic CDAC and 4 µm kick cancel, 2026-12-25), when no row judged them. stress_v now covers every device of the comparator (R26), so they count in gate_stress_ff_hot.

@@ -20,12 +20,14 @@ This IP is a 10-bit, 2 MS/s differential successive-approximation ADC on SKY130 
 | vcm_in | input | 0.6 V common mode, buffered inside |
 | clk | input | 32 MHz clock, 16 cycles per conversion |
 | rst_n, enable | input | Low holds the idle state (plates at VCM, comparator in reset) |
+| calibrate | input | High at reset release, or rising while idle, starts a search of the comparator's offset trim |
 | data[9:0], valid | output | Result, loaded in state 15 while valid is high |
+| calibrated | output | High once a trim search has ended |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 The converter tracks in states 0 to 3 and holds in state 4, when the top plates open first, then the input switches, then the bottom plates move to VCM. The comparator decides D9 in state 5 with no switching, and each decision D(k+1) then moves capacitor k. D0 moves nothing. In state 15 the result is loaded and every bottom plate is parked at VCM. The boosted gate of the input switches is applied one cycle after tracking starts, so the plates have moved close to the input before the gate rises above vdd. At the track start the order of the hold reverses: the top plates close first while every bottom plate still sits at VCM, the VCM switches open one delay cell later and the input switches close after a second one.
 
-After power-up, hold rst_n low for at least 540 ns from the start of the supply ramp. The VCM buffer needs time to settle (1222 ns to within half an LSB at ss_cold from the vdd ramp, in the CI run), the rigs release reset at 540 ns, and the first conversion after reset is a warm-up whose code is not used.
+Apply VREF with or after vdd, and after power-up hold rst_n low for at least 540 ns from the start of the supply ramp. The VCM buffer needs time to settle (1222 ns to within half an LSB at ss_cold from the vdd ramp, in the CI run), the rigs release reset at 540 ns, and the first conversion after reset is a warm-up whose code is not used.
 
 ## Results
 
@@ -90,7 +92,7 @@ The guide 'Design review' in the doc folder lists the findings of the design rev
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, SciPy and pytest (and Matplotlib for `make plots`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run signoff/sar_adc.toml` judges every row of the specification at every corner, and `signoff run signoff/sar_cdac.toml` checks the drawn CDAC. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
+The project needs ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus Verilog, Yosys, Magic, netgen, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, SciPy and pytest (and Matplotlib for `make plots`), the SKY130 PDK under `$PDK_ROOT`, and signoff, the sign-off tool that judges the design (`signoff help` lists its checks). `signoff run signoff/sar_adc.toml` judges every row of the specification at every corner, and `signoff run signoff/sar_cdac.toml` checks the drawn CDAC. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints.
 
 ## Getting started
 

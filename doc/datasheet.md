@@ -32,8 +32,10 @@ The sar_adc is a 10-bit, 2 MS/s differential successive-approximation ADC for SK
 | clk | input | 32 MHz clock, 16 cycles per conversion |
 | rst_n | input | Low holds the idle state |
 | enable | input | High to convert, synchronised inside |
+| calibrate | input | High at reset release, or rising while idle, to search the comparator's offset trim, synchronised inside |
 | data[9:0] | output | Result, offset binary, loaded at the start of state 15 |
 | valid | output | High for state 15 of each conversion |
+| calibrated | output | High once a trim search has ended, low during a search and after reset |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 A code of 512 is a zero differential input, and one code is 2.34 mV (2.4 V / 1024). The input is vin_p − vin_n.
@@ -54,9 +56,23 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, re
 
 ## Power-up and conversion
 
-Hold rst_n low for at least 540 ns from the start of the supply ramp, as the testbenches do. The first track then starts two to three clock cycles after rst_n rises with enable high, and the first conversion after reset is a warm-up whose code should not be used. The VCM buffer settles to within half an LSB 1222 ns after the ramp starts at ss_cold (925 ns at tt, vcm_startup), so the second conversion, which samples about 1250 ns after the ramp starts, is the first one to use.
+Apply VREF with or after vdd, never more than 0.3 V above it. A reference that stands while vdd is still low turns on the arrays' VREF drivers, whose gates then sit at ground, and the VCM swing that follows at power-up drives the comparator's tail 0.4 V below ground (note 'Comparator tail below ground when VREF stands before vdd'). Hold rst_n low for at least 540 ns from the start of the supply ramp, as the testbenches do. The first track then starts two to three clock cycles after rst_n rises with enable high, and the first conversion after reset is a warm-up whose code should not be used. The VCM buffer settles to within half an LSB 1222 ns after the ramp starts at ss_cold (925 ns at tt, vcm_startup), so the second conversion, which samples about 1250 ns after the ramp starts, is the first one to use.
 
 Each conversion takes 16 clock cycles. The arrays track in states 0 to 3 and sample at the start of state 4, when the top plates open first, then the input switches, then the bottom plates move to VCM. The comparator decides D9 in state 5 with no switching, and each decision D(k+1) then moves capacitor k. D0 moves nothing. data is loaded and valid rises at the start of state 15, when every bottom plate is parked at VCM. A comparison that has not finished by the falling edge of clk is taken as 0, so a metastable decision costs one LSB at most and the conversion always ends on time. With enable low the converter idles with its plates at VCM and its comparator in reset.
+
+## Offset calibration
+
+The logic can trim the comparator's offset in the foreground. With calibrate high when rst_n rises, the logic makes its first comparison at the 49th rising edge of clk after the release, more than 1500 ns later, so that with rst_n released 540 ns after the supply ramp starts no comparison comes before the VCM buffer has settled (2000 ns, the vcm_startup limit). It tracks with the top plates on VCM from two cycles before that comparison and searches the six trim bits by successive approximation, most significant bit first, each from the majority of three comparisons (18 comparisons). calibrated rises at the 67th rising edge of clk after the release, and the first conversion tracks from the 68th. A rising calibrate while the converter is idle runs the search again without the wait, in 21 cycles. With calibrate low at reset release the trim sits at its middle code (32) and calibrated stays low, and the conversions start as described above. These sequences come from the logic testbench on the RTL (guide 'SAR conversion logic').
+
+The comparator's trim is not built yet, so in this version the search runs but moves nothing, and the residual offset is the untrimmed one (offset_sigma). No trim tried on the comparator's first stage holds its step inside the window that a range of ±12 mV and a step of at most 0.6 mV leave with six bits at every corner (notes 'Comparator trim step spreads over the corners' and 'Comparator trim from paired gate capacitors and from an auxiliary pair'). The calibration's rows stand in `signoff/pending` until it is.
+
+| Calibration figure | Limit | Status |
+|---|---|---|
+| Residual offset after the search, 8 samples at tt (calibrated_offset) | at most 1.17 mV | not measured, no trim |
+| Residual after searches with 8 mV in series each way (calibrated_offset_shifted) | at most 1.17 mV | not measured, no trim |
+| Trim range, smaller end (trim_range) | at least 12 mV | not measured, no trim |
+| Largest trim step (trim_step) | at most 0.6 mV | not measured, no trim |
+| Zero-input code after a calibration, 8 samples at tt (calibrated_code) | within 1 LSB of 512 | not measured, no trim |
 
 ## Performance
 

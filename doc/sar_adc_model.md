@@ -16,7 +16,7 @@ v_top = VCM + Σ C_k·(v_k − v_s)/C_total − Σ r_k·exp(−(t − t_k)/τ_k)
 
 where r_k is the part of plate k's last moves that has not settled. Each move adds s_k·C_k·ΔV/C_total to r_k, after decaying what was left. The share s_k and the time constant τ_k are fitted to the tail of the step from 10 ns after the edge, where the next decision falls, so the first nanoseconds after a move are not modelled.
 
-The comparator compares topn − topp at the rising edge of cmp_clk, less its offset, plus Gaussian noise drawn from a seeded generator. It decides after
+The comparator compares topn − topp at the rising edge of cmp_clk, less its offset, plus the trim's shift trim_step·(trim − 32) and Gaussian noise drawn from a seeded generator. While the arrays track, both top plates sit at VCM, so a calibration search compares the offset, the trim and the noise alone. It decides after
 
 t_d = t_1mV + τ_r·ln(1 mV/|v|), at least the delay at 120 mV,
 
@@ -24,7 +24,7 @@ and ready follows the decision by the delay of the OR and the three delay cells.
 
 ## Parameters
 
-The model reads one `name value` line for each parameter from the file given by `+parameters=FILE` and stops on a missing or unknown name. Times are in ns, capacitances in fF, voltages in V.
+The model reads one `name value` line for each parameter from the file given by `+parameters=FILE` and stops on a missing or unknown name. Times are in ns, capacitances in fF, voltages in V. trim_step (V per trim code at the comparator input) alone may be left out, because the records of the sign-off keep calibrate low and the trim at its middle code. The model stops as soon as the trim leaves code 32 without it. The logic testbench gives it from its own parameter file.
 
 | Parameter | Meaning | Block run (benches/model) |
 |---|---|---|
@@ -35,7 +35,7 @@ The model reads one `name value` line for each parameter from the file given by 
 | noise | Comparator noise, rms at the input, an estimate | noise.cir: .noise of the comparator with its first stage held at the second stage's threshold |
 | delay_1mv, regen_tau, delay_min | Decision delay against input | comparator.cir: transient at 1.2, 12 and 120 mV above the offset |
 | ready_lag | Decision to ready | the same three transients |
-| lag_p0 to lag_p2, lag_n0 to lag_n2 | Sampler lag coefficients | sampler.cir: both sar_bootstrap cells tracking a -0.5 dBFS tone at 0.9956 MHz into their arrays for 1.1 µs, fitted from 100 ns |
+| lag_p0 to lag_p2, lag_n0 to lag_n2 | Sampler lag coefficients | sampler.cir: both sar_bootstrap cells tracking the spectrum record's own tone (-0.5 dBFS at 0.9956 MHz, written into the deck from the record's constants) into their arrays for 1.1 µs, fitted from 100 ns |
 | settle_tau_p0 to 9, settle_share_p0 to 9 (and _n) | Settling of each capacitor | settling.cir: sar_dac of each array with its break-before-make gates, kit buffers and the VCM buffer, capacitors 8 to 0 switched one per clock period |
 
 The dummy moves only at the hold, through a switch of capacitor 0's size, so it takes capacitor 0's settling.
@@ -52,7 +52,7 @@ which is S_in/(2T) for white noise. The copy draws its own mismatch, so the nois
 
 | Bench | Record | Figures |
 |---|---|---|
-| model_dc | The transistor converter (benches/model/converter.cir, supplies standing from the start) and the model without noise, on the eight DC inputs of convert_dc | transistor and model codes, code_difference_lsb |
+| model_dc | The transistor converter (benches/model/converter.cir, supplies standing from the start and every bias from the operating point) and the model without noise, on the eight DC inputs of convert_dc | transistor and model codes, code_difference_lsb, vcm_error_mv (VCM at the sampling instant of each compared conversion against its operating point, worst of eight) |
 | model_spectrum | 4096 conversions of a coherent tone (2039 cycles) at -0.5 dBFS | sndr_db, sfdr_db, thd_db, enob, offset_mv, lowest_code, highest_code |
 | model_linearity | A ramp from -1.23 V to +1.23 V over 8192 conversions, run with noise and again without | dnl_lsb, inl_lsb, noiseless_dnl_lsb, missing_codes (from the pass without noise) |
 
