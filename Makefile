@@ -30,15 +30,18 @@ build/xschem/sar_cdac.spice build/xschem/sar_cdac_control.spice: build/xschem/ge
 
 logic: build/logic/sar_logic.so build/logic/sar_logic_gates.spice
 
-# synthesise gates for the power bench
-build/logic/sar_logic_gates.v: rtl/sar_logic.sv rtl/synth_logic.ys
-	@mkdir -p $(@D)
-	cp $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/logic/typical.lib
-	TMPDIR=/tmp yosys -q -s rtl/synth_logic.ys -l build/logic/synth.log
+# route the logic for the power bench
+# The power bench simulates the routed netlist, because only its clock tree
+# and hold buffers keep the short register paths safe at transistor level.
+ROUTED := build/flow/results/sky130hd/sar_logic/base/6_final.v
+
+$(ROUTED): rtl/sar_logic.sv flow/config.mk flow/sar_logic.sdc flow/post_cts.tcl flow/run_flow.py
+	$(PYTHON) flow/run_flow.py
 
 LOGIC_PORTS = $(shell sed -n '/^\.subckt sar_logic /,/^+ vdd vss/p' spice/sar_logic_cosim.spice | sed 's/^\.subckt sar_logic//; s/^+//')
 
-build/logic/sar_logic_gates.spice: build/logic/sar_logic_gates.v rtl/gates_to_spice.py spice/sar_logic_cosim.spice
+build/logic/sar_logic_gates.spice: $(ROUTED) rtl/gates_to_spice.py spice/sar_logic_cosim.spice
+	@mkdir -p $(@D)
 	$(PYTHON) rtl/gates_to_spice.py $< $@ --name sar_logic --ports "$(LOGIC_PORTS)"
 
 # build the d_cosim library

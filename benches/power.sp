@@ -1,4 +1,4 @@
-SAR ADC power with gate-level logic
+SAR ADC power with the routed logic
 
 .include converter_rig.spice
 .include ../build/logic/sar_logic_gates.spice
