@@ -41,7 +41,7 @@ Findings of the first review
      - High
      - Two kit delay cells after the OR; the fallback is a separate path; every bridge and d_cosim delay is set explicitly.
      - comparator prints ready_lead_ns at ss_cold and ff_hot (project row ready_lead, at least 0.36 ns); convert_dc converts +0.9 FS; the power bench checks its gate-level codes; the flow times ready as a clock against the decision (rows logic_setup_slack and logic_hold_slack).
-     - ready_lead_ns 1.090 ns (ss_cold) and 0.947 ns (ff_hot); the routed logic closes with 0.036 ns of setup slack at the slow corner and 0.207 ns of hold slack at the fast corner. convert_dc converts +0.9 FS to 972 at tt, ss_cold and ff_hot, and the power bench's gate-level codes are 665 and 358, -0.19 LSB and 0.05 LSB from their inputs. A third delay cell was added after the routed logic missed setup on the decision path by 0.064 ns with two (note 'Decision path at zero setup margin in the flow'). With two cells the lead was 0.78 ns (ss_cold) and 0.65 ns (ff_hot). convert_dc converts +0.9 FS to 972 at tt, ss_cold and ff_hot. The power bench's gate-level codes are 665 and 358, -0.19 LSB and 0.01 LSB from their inputs.
+     - ready_lead_ns 1.044 ns (ss_cold) and 0.922 ns (ff_hot) with the comparator's latch-node loads; the routed logic, with the calibration and a lead of 0.85 ns in its constraints, closes with 0.143 ns of setup slack at the slow corner and 0.209 ns of hold slack at the fast corner (CI run of 2026-12-25). The power bench now simulates the routed logic, because the unrouted netlist raced at transistor level (note 'Power bench code wrong from a hold race in the unrouted logic'), and its codes are 665 and 358 at tt (``signoff sim``, 2026-12-25). Before the calibration the lead was 1.090 ns and 0.947 ns and the setup slack 0.036 ns. A third delay cell was added after the routed logic missed setup on the decision path by 0.064 ns with two (note 'Decision path at zero setup margin in the flow'). With two cells the lead was 0.78 ns (ss_cold) and 0.65 ns (ff_hot).
    * - R5
      - cap_mim_m3_1 mismatch is 2.8 %·µm, so a 2 µm unit has 1.42 % sigma, six times the plan's figure.
      - Medium
@@ -243,7 +243,7 @@ These findings came from reading the landed converter's netlists, notes, benches
      - Medium
      - ``.option klu`` in every transient deck and model block run (not in the .noise run).
      - CI CPU and wall time in the README.
-     - @R28@
+     - Built. With KLU, the calibration logic and the routed logic in the power bench, the clean-clone CI took 23.1 min of wall time and 143.9 min of CPU on 8 cores (README, Run times). model_dc fell from 13.6 min to 8.7 min a corner and offset from about 2.3 min to 2.6 min a sample with its larger logic, while convert_dc rose to 13 min to 16 min a corner with the gate-oxide measure over every device.
    * - R29
      - The rows are met on the 0.47 %·µm MIM matching that the sign-off draws; no record shows the margin at the kit's older 2.8 %·µm.
      - Low

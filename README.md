@@ -41,7 +41,7 @@ The CDAC is drawn, and every converter testbench and every model block run simul
 | VCM loop phase margin (vcm_phase_margin) | at least 55 deg | 66.2 deg | 68.3 deg | 65.9 deg | transistors | vcm_loop |
 | VCM error 25 ns after the largest step (vcm_settling) | at most 1.17 mV | 0.561 mV | 0.540 mV | 0.329 mV | transistors | vcm_step |
 | VCM start-up from the supply ramp (vcm_startup) | at most 2000 ns | 925 ns | 1222 ns | 726 ns | transistors | vcm_step |
-| Power at 2 MS/s (power) | at most 0.7 mW | 0.307 mW | | | transistors, routed logic | power |
+| Power at 2 MS/s (power) | at most 0.7 mW | 0.418 mW | | | transistors, routed logic | power |
 | SNDR at 125 C and 1.62 V, worst of 10 samples (sndr) | at least 56 dB | 60.91 dB | 60.96 dB | 60.71 dB | model | model_spectrum |
 | ENOB at 125 C (enob_hot, stretch) | at least 9.3 bits | 9.933 | 9.941 | 9.916 | model | model_spectrum |
 | SFDR (sfdr, stretch) | at least 68 dB | 82.85 dB | 83.11 dB | 83.43 dB | model | model_spectrum |
@@ -60,7 +60,7 @@ The CDAC is drawn, and every converter testbench and every model block run simul
 | Hold slack, routed, fast corner, 5% derate (logic_hold_slack) | at least 0 ns | 0.209 ns | | | routed logic | logic_flow |
 | Routing violations (logic_route) | 0 | 0 | | | routed logic | logic_flow |
 
-gate_stress is met at tt and ss_cold and missed at ff_hot, where the supply is itself 1.98 V and rail-to-rail edges in the bootstrap cell and at its kit drivers overshoot the rail by a few tens of millivolts. It stands in `signoff/pending` after the attempts recorded in the note 'Bootstrap oxide stress over 1.98 V at ff_hot', beside the offset calibration, which is not built yet. Every other row is met, and CI ends in SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn CDAC. The block figures are in the guides of the doc folder ('Bootstrapped input switch', 'Binary CDAC array', 'Double-tail comparator', 'Flipped-voltage-follower VCM buffer', 'SAR conversion logic', 'Real-number model'), and the crossings of the operating ranges in the guide 'Crossings of the operating ranges'.
+gate_stress is met at tt (1.874 V) and ss_cold (1.845 V) now that it covers every MOSFET of the analog blocks. The same figure at ff_hot, where the supply is itself 1.98 V, reaches 2.071 V and stands in `signoff/pending` as gate_stress_ff_hot, out of reach with three recorded attempts (doc/attempts). The foreground offset calibration is built in the logic and its testbench, but the comparator's trim is not, so the calibration's rows wait for it and `offset_calibration` stays in the pending list (datasheet, Offset calibration). Every other row is met, and CI ends in SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn CDAC. The block figures are in the guides of the doc folder ('Bootstrapped input switch', 'Binary CDAC array', 'Double-tail comparator', 'Flipped-voltage-follower VCM buffer', 'SAR conversion logic', 'Real-number model'), and the crossings of the operating ranges in the guide 'Crossings of the operating ranges'.
 
 ## Layout
 
@@ -70,23 +70,21 @@ The CDAC array with its switches is drawn by `layout/sar_cdac.tcl` in Magic: a c
 
 ## Run times
 
-One ngspice process runs each bench at one corner on one thread. Times of 2026-12-25 on this machine:
+One ngspice process runs each bench at one corner on one thread. The times below are the wall time of each run folder in the last CI run of 2026-12-25, with eight cores shared by every run, so they are close to each run's CPU time.
 
-| Run | CPU time |
+| Run | Time |
 |---|---|
-| convert_dc with the extracted CDAC | 10.8 min at ss_cold (`signoff sim`, timed before the rest was written), 10.1 min to 10.4 min at each corner in the first CI run with the extracted CDAC |
-| power | 11.1 min at tt in the same CI run |
-| offset | 2.0 min to 2.5 min per mismatch sample at tt in the same CI run |
-| model_dc | 13.6 min at tt (`signoff sim`), almost all of it the transistor conversions |
-| model block runs | about 20 s at ss_cold, timed before the rest of the model was written |
-| model_spectrum, one corner and sample | about 25 s (12 runs took 5.1 min of CPU, `signoff sim` at ss_cold) |
-| model_linearity, one corner and sample | about 40 s (11 runs took 7.3 min of CPU, `signoff sim` at ss_cold) |
-| logic, both Icarus benches | under 0.5 s |
-| logic_flow (OpenROAD-flow-scripts) | 2.6 min (2.0 min of wall time) |
-| vcm_step, comparator, vcm_loop | 40 s, 18 s and 7 s at tt with the extracted CDAC |
-| `signoff run signoff/sar_cdac.toml` | 13.6 s (about 12 s of wall time) |
+| convert_dc, KLU and the gate-oxide measure over every device | 13.3 min to 16.2 min at each corner |
+| power, with the routed logic | 15.0 min at tt |
+| offset | 2.6 min per mismatch sample at tt |
+| model_dc, block runs and the transistor conversions from the operating point | 8.7 min per corner |
+| model_spectrum, one corner and sample | about 21 s |
+| model_linearity, one corner and sample | about 33 s |
+| comparator, vcm_step, vcm_loop | 14 s, 33 s and 5 s per corner |
+| logic_flow (OpenROAD-flow-scripts), also run once by make for the power bench | 2.1 min |
+| `signoff run signoff/sar_cdac.toml` | about 20 s |
 
-The last CI run (`time` around `.ci/run` on a clean clone of the commit that added the datasheet, with ../shared beside it and an empty HOME) took 27.6 min of wall time and 171 min of CPU on 8 cores, with both configurations side by side, and ended in SIGNOFF OPEN for the converter and SIGNOFF PASS for the CDAC. The run before it, on the same design with fewer documents, took 31.3 min and 181 min and gave the same figures to the last digit. 171 min is close to the 180 CPU minutes that keep CI inside 120 minutes on a 2-core machine. Earlier runs without the model took 14.7 min to 25.3 min and 62.9 min to 110 min of CPU, because the speed of this machine varies from run to run.
+The last CI run (`/usr/bin/time` around `.ci/run` on a clean clone of the commit that moved the power bench to the routed logic, with ../shared beside it and an empty HOME) took 23.1 min of wall time and 143.9 min of CPU on 8 cores, with both configurations side by side, and ended in SIGNOFF OPEN for the converter and SIGNOFF PASS for the CDAC. That is within the 180 CPU minutes that keep CI inside 120 minutes on a 2-core machine. The run before it, without the routed logic in the build, took 17.9 min and 117.5 min and failed the power row (note 'Power bench code wrong from a hold race in the unrouted logic'). Before KLU and the calibration logic, CI took 27.6 min to 31.3 min and 171 min to 181 min of CPU.
 
 ## Design review
 
@@ -98,7 +96,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Icarus 
 
 ## Getting started
 
-On a fresh machine, this command builds the netlists, the logic and the CDAC layout and converts the warm-up, the zero input and eight DC inputs at the typical corner, printing each code and its error. On a clean clone with an empty HOME it ran in 17 min on 2026-12-25 (before the model was added), with a DC error of 1.000 LSB:
+On a fresh machine, this command builds the netlists, the logic and the CDAC layout and converts the warm-up, the zero input and eight DC inputs at the typical corner, printing each code and its error. On a clean clone with an empty HOME it ran in 17 min on 2026-12-25 (before the model was added), with a DC error of 1.000 LSB. The build now also routes the logic with OpenROAD-flow-scripts for the power bench, which adds about 2 minutes:
 
 ```
 make dc
@@ -121,9 +119,9 @@ make test
 | spice | Top level and the d_cosim wrapper of the logic |
 | rtl | Conversion logic, the real-number model, the d_cosim build script and the gate-netlist converter |
 | benches | ngspice testbenches, the writer of the gate-oxide stress measures, and the model benches (`model_bench.py`, its block decks in `benches/model` and the record testbench) |
-| flow | OpenROAD-flow-scripts configuration, constraints and run script of the logic |
+| flow | OpenROAD-flow-scripts configuration, constraints and run script of the logic, whose routed netlist the power bench simulates |
 | sar_measure | Measurement code (codes, DC error, offset, loop gain, spectrum, code density, settling and sampler fits) |
 | tests | pytest tests of the measurement code, the logic testbench and reset test (tests/logic), test cases and planted faults |
 | signoff | Sign-off configurations, the copy of the locked limits and the pending list |
 | crossings | Configuration of the crossings of the operating ranges, run by `make crossings` outside CI |
-| doc | Datasheet, design review, block guides, design-failure notes and the plot script |
+| doc | Datasheet, design review, block guides, design-failure notes, the records of the attempts on gate_stress_ff_hot (doc/attempts) and the plot script |

@@ -12,12 +12,12 @@ The sign-off corners are tt, ss_cold (ss, 1.62 V, -40 C, resistors and capacitor
 
 ## Results
 
-Run of 2026-12-25 with `make -j4 crossings` on the final cells of that day: the bootstrap reset latch, the comparator's own pair well and 2.5 um kick cancel, the third delay cell in the ready path and the wider VCM switches of the small capacitors. The CDAC in the vcm_loop, vcm_step, bootstrap and comparator testbenches is the extracted layout, and every other block is its schematic. The whole run took 4.1 min of wall time and 8.7 min of CPU beside other work.
+Run of 2026-12-25 with `make -j4 crossings` on the final cells of that day: the bootstrap reset latch, the comparator's own pair well and 2.5 um kick cancel, the third delay cell in the ready path and the wider VCM switches of the small capacitors. The CDAC in the vcm_loop, vcm_step, bootstrap and comparator testbenches is the extracted layout, and every other block is its schematic. The whole run took 4.1 min of wall time and 8.7 min of CPU beside other work. The comparator rows were run again on the same day with the latch-node loads MXP and MXN (`make build/crossings/comparator.log`), and the table gives that run. The other blocks did not change.
 
 | Figure | Limit | ss_hot_low | ff_hot_low | ff_cold_low | ss_cold_passives_low | ff_hot_passives_high |
 |---|---|---|---|---|---|---|
-| comparator decision_ns | at most 3 | 1.481 | 1.208 | 1.067 | 1.437 | 0.911 |
-| comparator ready_lead_ns | at least 0.36 | 1.176 | 1.259 | 1.332 | 1.093 | 0.930 |
+| comparator decision_ns | at most 3 | 1.641 | 1.350 | 1.194 | 1.558 | 1.036 |
+| comparator ready_lead_ns | at least 0.36 | 1.197 | 1.317 | 1.330 | 1.068 | 0.905 |
 | vcm_loop phase_margin_deg | at least 55 | 70.0 | 70.7 | 67.5 | 66.8 | 67.3 |
 | vcm_loop unity-gain crossings | one | 1 | 1 | 1 | 1 | 1 |
 | vcm_loop unity-gain frequency (MHz) | none | 20.8 | 20.1 | 29.9 | 34.5 | 25.9 |
@@ -28,7 +28,7 @@ Run of 2026-12-25 with `make -j4 crossings` on the final cells of that day: the 
 | bootstrap latch_stress_v (V) | at most 1.98 | 1.678 | 1.680 | 1.689 | 1.741 | 2.039 |
 | bootstrap array_tau_ns | none (1.5 in the plan) | 2.048 | 1.712 | 1.542 | 1.590 | 1.600 |
 
-Every row holds at every crossing except the bootstrap's gate-oxide figures at ff_hot_passives_high. That crossing has the 1.98 V supply of ff_hot, and the cause is the same as at ff_hot: edges inside the cell and at its kit drivers overshoot the rail by a few tens of millivolts (note 'Bootstrap oxide stress over 1.98 V at ff_hot'). It stays open under the gate_stress row in the pending list.
+Every row holds at every crossing except the bootstrap's gate-oxide figures at ff_hot_passives_high. That crossing has the 1.98 V supply of ff_hot, and the cause is the same as at ff_hot: edges inside the cell and at its kit drivers overshoot the rail by a few tens of millivolts (note 'Bootstrap oxide stress over 1.98 V at ff_hot'). It stays open under the gate_stress_ff_hot row in the pending list.
 
 The bootstrap testbench's tracking constant (the bot8 switch's resistance times capacitor 8) is 2.05 ns at ss_hot_low, above the plan's 1.5 ns. No row holds it. The model's sampler run at the same conditions (ss, 1.62 V, 125 C) fits the lag between the input and the bottom plates of a tracked tone directly and finds 0.24 ns, with HD2 near -100 dB and HD3 near -117 dB, so the tracking is not what limits the SNDR (guide 'Real-number model').
 

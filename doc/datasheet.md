@@ -86,7 +86,7 @@ Every figure below comes from the last CI run of 2026-12-25 (`.ci/run` on a clea
 | VCM loop phase margin (vcm_phase_margin) | at least 55 deg | 66.2 deg | 68.3 deg | 65.9 deg | transistors | vcm_loop |
 | VCM error 25 ns after the largest step (vcm_settling) | at most 1.17 mV | 0.561 mV | 0.540 mV | 0.329 mV | transistors | vcm_step |
 | VCM start-up from the supply ramp (vcm_startup) | at most 2000 ns | 925 ns | 1222 ns | 726 ns | transistors | vcm_step |
-| Power at 2 MS/s (power) | at most 0.7 mW | 0.307 mW | | | transistors, routed logic | power |
+| Power at 2 MS/s (power) | at most 0.7 mW | 0.418 mW | | | transistors, routed logic | power |
 | SNDR at 125 C and 1.62 V, worst of 10 samples (sndr) | at least 56 dB | 60.91 dB | 60.96 dB | 60.71 dB | model | model_spectrum |
 | ENOB at 125 C (enob_hot, stretch) | at least 9.3 bits | 9.933 | 9.941 | 9.916 | model | model_spectrum |
 | SFDR (sfdr, stretch) | at least 68 dB | 82.85 dB | 83.11 dB | 83.43 dB | model | model_spectrum |

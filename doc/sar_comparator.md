@@ -69,4 +69,6 @@ Those runs had 4 um x 4 um kick-cancel capacitors and the CDAC schematic. With 2
 
 With the third delay cell in the ready path, the last CI run of 2026-12-25 gave a decision of 1.449 ns at ss_cold and 0.890 ns at ff_hot and ready_lead_ns of 1.090 ns and 0.947 ns (note 'Ready lead short at ff_hot').
 
+With the latch-node loads MXP and MXN (note 'Latch nodes over the rail from the precharge pfets'), the CI run of 2026-12-25 gave a decision of 1.557 ns at ss_cold and 1.016 ns at ff_hot, ready_lead_ns of 1.044 ns and 0.922 ns, an offset sigma of 2.73 mV over 8 samples at tt, and a largest gate-oxide voltage over the cell of 1.874 V at tt, 1.698 V at ss_cold and 2.071 V at ff_hot in convert_dc. The cell has no offset trim yet (notes 'Comparator trim step spreads over the corners' and 'Comparator trim from paired gate capacitors and from an auxiliary pair').
+
 `make build/crossings/comparator.log` runs the same testbench at the five crossing corners. With the 2.5 um kick-cancel capacitors the slowest decision is 1.481 ns (ss_hot_low) and the shortest lead 0.631 ns (ff_hot_passives_high), with the extracted CDAC (guide 'Crossings of the operating ranges').

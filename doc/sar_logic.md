@@ -177,7 +177,7 @@ The first comparison came 1526.24 ns after rst_n rose in both searches after res
 
 Before the fix of the previous section, the same testbench gave 59 failures, every one from conversions 24 and 25, which have a ready at the falling edge. Conversion 25 then gave code 768 where the ideal code is 512. The notes 'Model top plates off VCM during a search' and 'Noisy search ends more than a code from its ideal' give the two failures met while the calibration was added.
 
-The routed logic from `flow/run_flow.py` (the command bench logic_flow) closes with 0.191 ns of setup slack at the slow corner (ss, 1.60 V, -40 C), 0.208 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), both with a 5% derate, and no routing violation (`signoff sim signoff/sar_adc.toml logic_flow --corner tt`, 2026-12-25, with the offset calibration). The worst setup path is still the decision port into a bit register through its enable mux. The search adds no path near it. The vote reaches trim at the falling edge with 6.0 ns of slack, and every asynchronous clear, the ballot's included, meets its recovery check against ready with at least 4.0 ns. The run took 152 s of wall time and 213 s of CPU (`python3 flow/run_flow.py`, same day). Before the calibration the same path closed at 0.036 ns, and the note 'Decision path at zero setup margin in the flow' gives its history.
+The routed logic from `flow/run_flow.py` (the command bench logic_flow) closes with 0.143 ns of setup slack at the slow corner (ss, 1.60 V, -40 C), 0.209 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), both with a 5% derate, and no routing violation (CI run of 2026-12-25, with the offset calibration and the decision lead of 0.85 ns that the comparator's latch-node loads leave). With the former lead of 0.9 ns the same logic closed at 0.191 ns and 0.208 ns. The worst setup path is still the decision port into a bit register through its enable mux. The search adds no path near it. The vote reaches trim at the falling edge with 6.0 ns of slack, and every asynchronous clear, the ballot's included, meets its recovery check against ready with at least 4.0 ns. The run took 152 s of wall time and 213 s of CPU (`python3 flow/run_flow.py`, same day). Before the calibration the same path closed at 0.036 ns, and the note 'Decision path at zero setup margin in the flow' gives its history.
 
 Each testbench takes well under a second of CPU time.
 
