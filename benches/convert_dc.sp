@@ -3,12 +3,6 @@ SAR ADC DC transfer
 .include converter_rig.spice
 .include ../spice/sar_logic_cosim.spice
 
-* convert with calibrate low
-* The rows of this deck subtract the zero-input code or check codes directly,
-* so the untrimmed comparator serves and the run stays short.
-venable enable 0 {vdd}
-vcalibrate calibrate 0 0
-
 * inputs
 * Each input is applied 250 ns before its conversion starts, so it has settled
 * when tracking begins. Conversion 1 is a warm-up, conversion 2 the zero input,

@@ -20,7 +20,10 @@ rclock clock_source clk_in 50
 * Reset is released 540 ns after the supply starts, past the power-up time
 * of the VCM buffer, so no conversion runs on a VCM still rising.
 vreset rst_n 0 pwl(0 0 540n 0 540.5n {vdd})
-* Each deck drives enable and calibrate.
+venable enable 0 {vdd}
+* Convert with calibrate low. The rows of these decks subtract the zero-input
+* code or check codes directly, so the untrimmed comparator serves.
+vcalibrate calibrate 0 0
 
 * converter
 xadc vin_p vin_n vcm_in vref clk_in clk

@@ -6,10 +6,6 @@ SAR ADC offset at zero input
 * draw device mismatch
 .param mc_mm_switch=1
 
-* convert with calibrate low
-venable enable 0 {vdd}
-vcalibrate calibrate 0 0
-
 * zero input
 vinput_p input_p 0 {vcm}
 vinput_n input_n 0 {vcm}

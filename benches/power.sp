@@ -3,12 +3,6 @@ SAR ADC power with the routed logic
 .include converter_rig.spice
 .include ../build/logic/sar_logic_gates.spice
 
-* convert with calibrate low
-* The rows of this deck subtract the zero-input code or check codes directly,
-* so the untrimmed comparator serves and the run stays short.
-venable enable 0 {vdd}
-vcalibrate calibrate 0 0
-
 * inputs
 * Conversion 2 converts +0.36 V and conversion 3 converts -0.36 V.
 vinput_p input_p 0 pwl(0 {vcm} 875n {vcm} 876n {vcm+0.18} 1375n {vcm+0.18} 1376n {vcm-0.18})
