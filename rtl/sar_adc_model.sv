@@ -132,9 +132,18 @@ module sar_adc_model (
     return now - (lag0 + lag1 * x + lag2 * x * x) * slope;
   endfunction
 
+  // The input switches close only while the arrays track with hold low. In a
+  // search hold stays high, so the bottom plates sample VCM.
+  logic inputs_on = 1'b0;
+
+  always @(posedge sample) begin
+    #0.001;
+    inputs_on = !hold;
+  end
+
   always @(negedge sample) begin
-    sampled_p = tracked(vin_p, slope_p, updated_p, lag_p[0], lag_p[1], lag_p[2]);
-    sampled_n = tracked(vin_n, slope_n, updated_n, lag_n[0], lag_n[1], lag_n[2]);
+    sampled_p = inputs_on ? tracked(vin_p, slope_p, updated_p, lag_p[0], lag_p[1], lag_p[2]) : vcm;
+    sampled_n = inputs_on ? tracked(vin_n, slope_n, updated_n, lag_n[0], lag_n[1], lag_n[2]) : vcm;
     for (int k = 0; k < PLATES; k++) begin
       level_p[k] = sampled_p;
       level_n[k] = sampled_n;
@@ -155,6 +164,8 @@ module sar_adc_model (
   // left of the last one. The share is fitted to the tail of the step, where
   // the next decision falls, so the first nanoseconds are not modelled.
   // While the arrays track, the top-plate switches hold both plates at vcm.
+  // The trim's units on topp move at the hold and follow the code while the
+  // plates float, so their charge lowers topp by trim_step per code above 32.
   function automatic real top_p(real at);
     real settled, pending;
     if (!floating) return vcm;
@@ -165,7 +176,7 @@ module sar_adc_model (
       if (residue_p[k] != 0.0 && at > moved_p[k] && at - moved_p[k] < 40.0 * settle_tau_p[k])
         pending += residue_p[k] * $exp(-(at - moved_p[k]) / settle_tau_p[k]);
     end
-    return vcm + settled / total_p - pending;
+    return vcm + settled / total_p - pending - trim_step * (real'(trim) - 32.0);
   endfunction
 
   function automatic real top_n(real at);
@@ -256,8 +267,7 @@ module sar_adc_model (
 
   always @(posedge cmp_clk) begin
     real input_v, wait_ns;
-    input_v = top_n($realtime) - top_p($realtime) - offset + trim_step * (real'(trim) - 32.0)
-            + noise_scale * noise * gaussian();
+    input_v = top_n($realtime) - top_p($realtime) - offset + noise_scale * noise * gaussian();
     wait_ns = delay_1mv + regen_tau * $ln(1.0e-3 / ($abs(input_v) + 1.0e-18));
     if (wait_ns < delay_min) wait_ns = delay_min;
     if (wait_ns > 20.0) wait_ns = 20.0;
