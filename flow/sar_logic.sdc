@@ -50,7 +50,11 @@ set_false_path -hold -from [get_ports {enable calibrate rst_n}]
 
 # leave a kit buffer's delay at the outputs
 # Every output drives a kit buf_2 (cmp_clk a clkbuf_2) just outside the block,
-# which must switch before the next rising edge of clk. The trim leaves from the
-# falling edge, so its bound is half a period.
+# which must switch before the next rising edge of clk. In a search, sample
+# leaves from the falling edge, so the same bound gives it half a period. The
+# trim leaves from the rising edge and must be in place before sample falls
+# and the trim's units leave VCM, so it is timed to the falling edge instead.
 set_output_delay -clock clk -max 0.3 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
+set_output_delay -clock clk -clock_fall -max 0.3 [get_ports {trim[*]}]
+set_output_delay -clock clk -clock_fall -min 0 [get_ports {trim[*]}]

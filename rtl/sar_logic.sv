@@ -30,10 +30,17 @@ module sar_logic (
 
   // The first comparison of a search after reset comes at the 49th rising edge
   // of clk, more than 1500 ns after rst_n rises, because the VCM buffer must
-  // settle before the comparator sees it. A search opens with two track cycles.
+  // settle before the comparator sees it. A search reaches its first
+  // comparison two cycles after it starts.
   localparam int WARM_UP_CYCLES = 48;
   localparam int LEAD_IN = 2;
   localparam logic [5:0] MIDDLE_TRIM = 6'b100000;
+
+  // search phases
+  localparam logic [1:0] SEARCH_OPEN = 2'd0;
+  localparam logic [1:0] SEARCH_TRACK = 2'd1;
+  localparam logic [1:0] SEARCH_COMPARE = 2'd2;
+  localparam logic [1:0] SEARCH_CLOSE = 2'd3;
 
   logic [1:0] start_sync;
   logic       idle;
@@ -57,20 +64,22 @@ module sar_logic (
   logic       warm;
   logic       start_search;
   logic       searching;
-  logic [1:0] lead_in;
+  logic [1:0] phase;
   logic [2:0] trial;
   logic [1:0] round;
   logic       next_searching;
-  logic [1:0] next_lead_in;
+  logic [1:0] next_phase;
   logic [2:0] next_trial;
   logic [1:0] next_round;
-  logic       last_comparison;
+  logic       conversion_sample;
+  logic       search_sample;
   logic       open_rise;
   logic       open_fall;
   logic       ballot_open;
   logic       vote;
   logic       first_vote;
   logic       second_vote;
+  logic       too_high;
 
   // synchronise start
   always_ff @(posedge clk or negedge rst_n)
@@ -120,35 +129,42 @@ module sar_logic (
     end
 
   // step the search
-  // Two track cycles, then three comparisons for each trim bit from bit 5 down.
+  // Each comparison takes a track cycle and a compare cycle, three for each
+  // trim bit from bit 5 down. An opening cycle comes before the first track
+  // and a closing cycle after the last comparison.
   always_comb begin
     next_searching = searching;
-    next_lead_in   = lead_in;
+    next_phase     = phase;
     next_trial     = trial;
     next_round     = round;
     if (start_search) begin
       next_searching = 1'b1;
-      next_lead_in   = 2'(LEAD_IN);
+      next_phase     = SEARCH_OPEN;
       next_trial     = 3'd5;
       next_round     = 2'd0;
-    end else if (searching && lead_in != 2'd0) begin
-      next_lead_in = lead_in - 2'd1;
-    end else if (searching && round != 2'd2) begin
-      next_round = round + 2'd1;
     end else if (searching) begin
-      next_round = 2'd0;
-      next_trial = trial - 3'd1;
-      if (trial == 3'd0) next_searching = 1'b0;
+      case (phase)
+        SEARCH_OPEN, SEARCH_TRACK: next_phase = phase + 2'd1;
+        SEARCH_COMPARE: begin
+          next_phase = SEARCH_TRACK;
+          if (round != 2'd2) begin
+            next_round = round + 2'd1;
+          end else begin
+            next_round = 2'd0;
+            if (trial == 3'd0) next_phase = SEARCH_CLOSE;
+            else next_trial = trial - 3'd1;
+          end
+        end
+        default: next_searching = 1'b0;
+      endcase
     end
   end
-
-  assign last_comparison = lead_in == 2'd0 && trial == 3'd0 && round == 2'd2;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       request    <= 1'b0;
       searching  <= 1'b0;
-      lead_in    <= '0;
+      phase      <= SEARCH_OPEN;
       trial      <= '0;
       round      <= '0;
       calibrated <= 1'b0;
@@ -156,7 +172,7 @@ module sar_logic (
       if (start_search) request <= 1'b0;
       else if (calibrate_rose && !searching) request <= 1'b1;
       searching <= next_searching;
-      lead_in   <= next_lead_in;
+      phase     <= next_phase;
       trial     <= next_trial;
       round     <= next_round;
       if (start_search) calibrated <= 1'b0;
@@ -164,21 +180,18 @@ module sar_logic (
     end
 
   // register phase outputs
-  // The search tracks with the top plates closed, so both comparator inputs
-  // sit on VCM.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      sample <= 1'b0;
+      conversion_sample <= 1'b0;
       boost  <= 1'b0;
       hold   <= 1'b1;
       clear  <= 1'b1;
       valid  <= 1'b0;
       active <= '0;
     end else begin
-      sample <= (!next_idle && next_state <= LAST_TRACK) || next_searching;
-      boost  <= (!next_idle && next_state != 4'd0 && next_state <= LAST_TRACK)
-             || (next_searching && next_lead_in != 2'(LEAD_IN));
-      hold   <= (next_idle || next_state > LAST_TRACK) && !next_searching;
+      conversion_sample <= !next_idle && next_state <= LAST_TRACK;
+      boost  <= !next_idle && next_state != 4'd0 && next_state <= LAST_TRACK;
+      hold   <= next_idle || next_state > LAST_TRACK;
       clear  <= next_idle || next_state <= LAST_TRACK || next_state == DONE;
       valid  <= !next_idle && next_state == DONE;
       active <= '0;
@@ -186,12 +199,23 @@ module sar_logic (
         active <= 10'd1 << (LAST_COMPARE - next_state);
     end
 
+  // track the top plates in the search
+  // The search samples from the falling edge, so the top plates float for half
+  // a cycle before cmp_clk rises. hold stays high, so the input switches stay
+  // open. The two sample registers are never high together and change on
+  // opposite edges, so their OR has no glitch.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) search_sample <= 1'b0;
+    else search_sample <= searching && (phase == SEARCH_OPEN || phase == SEARCH_COMPARE);
+
+  assign sample = conversion_sample | search_sample;
+
   // gate comparator clock
   // The enable changes only while clk is low, so cmp_clk has no glitch.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) compare_enable <= 1'b0;
     else compare_enable <= (!idle && state >= FIRST_COMPARE - 4'd1 && state < LAST_COMPARE)
-                        || (searching && lead_in <= 2'd1 && !last_comparison);
+                        || (searching && phase == SEARCH_TRACK);
 
   assign cmp_clk = clk & compare_enable;
 
@@ -228,13 +252,13 @@ module sar_logic (
   assign ref_n = taken_zero[9:1];
 
   // take each search decision
-  // The ballot opens at the rising edge of a comparison cycle and is cleared
+  // The ballot opens at the rising edge of a compare cycle and is cleared
   // from the falling edge, so a ready after the falling edge counts as 0 like a
   // missing one. open_rise and open_fall change on opposite edges, so their XOR
   // has no glitch.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) open_rise <= 1'b0;
-    else open_rise <= open_rise ^ (next_searching && next_lead_in == 2'd0);
+    else open_rise <= open_rise ^ (next_searching && next_phase == SEARCH_COMPARE);
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) open_fall <= 1'b0;
@@ -246,26 +270,33 @@ module sar_logic (
     if (!ballot_open) vote <= 1'b0;
     else vote <= decision;
 
-  // search the trim
-  // The trim moves only at a falling edge, while cmp_clk is low. A majority of
-  // 1 means that the trial code is too high, so its bit is cleared.
+  // count the votes of each trim bit
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      trim        <= MIDDLE_TRIM;
       first_vote  <= 1'b0;
       second_vote <= 1'b0;
-    end else if (searching && lead_in == 2'(LEAD_IN)) begin
-      trim <= MIDDLE_TRIM;
-    end else if (searching && lead_in == 2'd0) begin
+      too_high    <= 1'b0;
+    end else if (searching && phase == SEARCH_COMPARE) begin
       case (round)
         2'd0: first_vote <= vote;
         2'd1: second_vote <= vote;
-        default: begin
-          if ((first_vote && second_vote) || (first_vote && vote) || (second_vote && vote))
-            trim[trial] <= 1'b0;
-          if (trial != 3'd0) trim[trial-3'd1] <= 1'b1;
-        end
+        default: too_high <= (first_vote && second_vote) || (first_vote && vote) || (second_vote && vote);
       endcase
+    end
+
+  // search the trim
+  // The trim moves only at the rising edge that starts a track or the closing
+  // cycle, while sample is high and its units sit on VCM, and never while the
+  // top plates float. A majority of 1 means that the trial code is too high,
+  // so its bit is cleared.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      trim <= MIDDLE_TRIM;
+    end else if (searching && phase == SEARCH_OPEN) begin
+      trim <= MIDDLE_TRIM;
+    end else if (searching && phase == SEARCH_COMPARE && round == 2'd2) begin
+      if (too_high) trim[trial] <= 1'b0;
+      if (trial != 3'd0) trim[trial-3'd1] <= 1'b1;
     end
 
   // load result

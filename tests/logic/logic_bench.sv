@@ -12,12 +12,16 @@ module logic_bench;
   localparam int IDLE = -1;
   localparam int UNCHECKED = -2;
 
-  // A search is counted as states SEARCH to SEARCH + 19: two track cycles,
-  // then three comparisons for each trim bit.
+  // A search is counted as states SEARCH to SEARCH + 37: an opening cycle, a
+  // track cycle and a compare cycle for each of three comparisons per trim
+  // bit, and a closing cycle. After reset it starts at the 47th rising edge,
+  // so that the first comparison comes at the 49th.
   localparam int SEARCH = 100;
   localparam int LEAD_IN = 2;
   localparam int SEARCH_COMPARISONS = 18;
-  localparam int SEARCH_CYCLES = LEAD_IN + SEARCH_COMPARISONS;
+  localparam int SEARCH_CYCLES = LEAD_IN + 2 * SEARCH_COMPARISONS;
+  localparam int WARM_UP_EDGES = 47;
+  localparam int FIRST_COMPARE_EDGE = 49;
   localparam real WARM_UP_NS = 1460.0;
 
   logic       clk = 1'b0;
@@ -222,7 +226,7 @@ module logic_bench;
   always @(negedge sample) standin_count = 0;
 
   always @(posedge cmp_clk)
-    if (standin && sample === 1'b0) begin
+    if (standin && !in_search(state)) begin
       int position;
       position = 9 - standin_count;
       standin_count++;
@@ -250,10 +254,8 @@ module logic_bench;
     end
   endfunction
 
-  always @(posedge sample) search_standin_count = 0;
-
   always @(posedge cmp_clk)
-    if (search_standin && sample === 1'b1) begin
+    if (search_standin && in_search(state)) begin
       int index;
       index = search_standin_count;
       search_standin_count++;
@@ -288,11 +290,24 @@ module logic_bench;
   bit         check_warm_up = 1'b0;
   int         searches = 0;
   int         search_rises;
+  int         edges_after_release = 0;
+  int         edges_after_calibrate = 0;
   logic [2:0] votes;
+  logic [5:0] search_code;
   logic [5:0] trim_at_rise;
 
   function automatic bit in_search(input int at);
     return at >= SEARCH && at < SEARCH + SEARCH_CYCLES;
+  endfunction
+
+  // Search cycles LEAD_IN, LEAD_IN + 2 and so on are compare cycles. The odd
+  // cycles track, and the last of them is the closing cycle.
+  function automatic bit search_compare(input int at);
+    return in_search(at) && at - SEARCH >= LEAD_IN && (at - SEARCH) % 2 == 0;
+  endfunction
+
+  function automatic bit search_track(input int at);
+    return in_search(at) && (at - SEARCH) % 2 == 1;
   endfunction
 
   // The comparator's noise can turn any trial within a few sigma of the
@@ -315,7 +330,8 @@ module logic_bench;
     previous = state;
     searched = search_due;
     if (!rst_n) state = ($realtime - reset_time >= PERIOD) ? IDLE : UNCHECKED;
-    else if (sample === 1'b1 && (state == IDLE || state == 15)) state = search_due ? SEARCH : 0;
+    else if (search_due && (state == IDLE || state == 15) && edges_after_release >= WARM_UP_EDGES) state = SEARCH;
+    else if (sample === 1'b1 && (state == IDLE || state == 15)) state = 0;
     else if (state >= 0 && state < 15) state++;
     else if (in_search(state) && state < SEARCH + SEARCH_CYCLES - 1) state++;
     else state = IDLE;
@@ -324,12 +340,15 @@ module logic_bench;
       search_due = 1'b0;
       searches++;
       search_rises = 0;
+      search_standin_count = 0;
       votes = '0;
+      search_code = 6'd32;
       bench_calibrated = 1'b0;
       $display("logic_bench: search %0d starts at %0.3f ns, offset %0.2f mV", searches, $realtime,
                offset * 1.0e3);
     end
     if (previous == SEARCH + SEARCH_CYCLES - 1) end_search();
+    if (search_track(state)) bench_trim = search_code;
     if (state == 0) check(!search_due, "conversion started before the search");
 
     if (state == 0) begin
@@ -357,6 +376,8 @@ module logic_bench;
       check(state == 0, "no conversion in the second cycle after the search");
     end
     if (hold_idle) check(state == IDLE, "conversion running while it should be idle");
+    if (state == SEARCH + SEARCH_CYCLES - 1)
+      $display("logic_bench: search %0d closes at rising edge %0d after rst_n rose", searches, edges_after_release);
   endtask
 
   task automatic end_search();
@@ -384,19 +405,18 @@ module logic_bench;
   endtask
 
   // take a search decision at the falling edge
-  // A ready after the falling edge counts as 0, and the third vote of a bit
-  // moves the trim that the bench expects.
+  // A ready after the falling edge counts as 0. The third vote of a bit moves
+  // the code, and the trim takes it at the start of the next track cycle.
   task automatic take_vote(input real fall_time);
-    int cycle, trial, round;
-    cycle = state - SEARCH;
-    if (cycle == 0) bench_trim = 6'd32;
-    if (cycle < LEAD_IN) return;
-    trial = 5 - (cycle - LEAD_IN) / 3;
-    round = (cycle - LEAD_IN) % 3;
+    int comparison, trial, round;
+    if (!search_compare(state)) return;
+    comparison = (state - SEARCH - LEAD_IN) / 2;
+    trial = 5 - comparison / 3;
+    round = comparison % 3;
     votes[round] = ready_seen && ready_time < fall_time - 0.0005 && ready_value;
     if (round == 2) begin
-      if ((votes[0] + votes[1] + votes[2]) >= 2) bench_trim[trial] = 1'b0;
-      if (trial > 0) bench_trim[trial - 1] = 1'b1;
+      if ((votes[0] + votes[1] + votes[2]) >= 2) search_code[trial] = 1'b0;
+      if (trial > 0) search_code[trial - 1] = 1'b1;
     end
   endtask
 
@@ -418,19 +438,22 @@ module logic_bench;
   endfunction
 
   task automatic check_outputs(input bit before_fall);
-    logic       tracking, boosted, comparing;
+    logic       converting, tracking, boosted, comparing;
     logic [35:0] expected;
     logic [9:0] mask;
     int         low, high;
     real        window;
-    tracking = (state >= 0 && state <= 3) || in_search(state);
-    boosted = (state >= 1 && state <= 3) || (in_search(state) && state > SEARCH);
-    comparing = before_fall && ((state >= 5 && state <= 14) || (in_search(state) && state >= SEARCH + LEAD_IN));
+    // The search tracks from the falling edge of an opening or compare cycle
+    // to the falling edge of the next cycle, with hold high.
+    converting = state >= 0 && state <= 3;
+    tracking = converting || (in_search(state) && search_track(state) == before_fall);
+    boosted = state >= 1 && state <= 3;
+    comparing = before_fall && ((state >= 5 && state <= 14) || search_compare(state));
     expected = expected_controls();
 
     check(sample === tracking, $sformatf("sample %b, expected %b", sample, tracking));
     check(boost === boosted, $sformatf("boost %b, expected %b", boost, boosted));
-    check(hold === !tracking, $sformatf("hold %b, expected %b", hold, !tracking));
+    check(hold === !converting, $sformatf("hold %b, expected %b", hold, !converting));
     check(cmp_clk === comparing, $sformatf("cmp_clk %b, expected %b", cmp_clk, comparing));
     check(valid === (state == 15), $sformatf("valid %b, expected %b", valid, state == 15));
     check(trim === bench_trim, $sformatf("trim %b, expected %b", trim, bench_trim));
@@ -478,6 +501,10 @@ module logic_bench;
 
   always @(posedge clk) begin
     rise_time = $realtime;
+    if (rst_n === 1'b1) begin
+      edges_after_release++;
+      edges_after_calibrate++;
+    end
     #0.01;
     advance();
     ->advanced;
@@ -495,7 +522,7 @@ module logic_bench;
   // ignored. A ready at the falling edge itself may go either way, so the bench
   // takes the way the capacitor moved, which must be one of the two.
   always @(posedge ready)
-    if (((state >= 5 && state <= 14) || (in_search(state) && state >= SEARCH + LEAD_IN)) && !ready_seen) begin
+    if (((state >= 5 && state <= 14) || search_compare(state)) && !ready_seen) begin
       ready_seen = 1'b1;
       ready_time = $realtime;
       ready_value = decision;
@@ -577,14 +604,16 @@ module logic_bench;
   always @(posedge cmp_clk) begin
     #0;
     if (rst_n === 1'b1 && state != UNCHECKED) begin
-      if (sample === 1'b1) search_rises++;
+      if (in_search(state)) search_rises++;
       else cmp_rises++;
       check($realtime == rise_time, "cmp_clk rose away from the rising edge of clk");
       if (check_warm_up) begin
         check_warm_up = 1'b0;
-        check($realtime - release_time >= WARM_UP_NS,
-              $sformatf("first comparison %0.3f ns after rst_n rose", $realtime - release_time));
-        $display("logic_bench: first comparison %0.3f ns after rst_n rose", $realtime - release_time);
+        check($realtime - release_time >= WARM_UP_NS && edges_after_release >= FIRST_COMPARE_EDGE,
+              $sformatf("first comparison %0.3f ns after rst_n rose, at rising edge %0d",
+                        $realtime - release_time, edges_after_release));
+        $display("logic_bench: first comparison %0.3f ns after rst_n rose, at rising edge %0d",
+                 $realtime - release_time, edges_after_release);
       end
     end
   end
@@ -597,6 +626,77 @@ module logic_bench;
 
   always @(trim)
     if (rst_n === 1'b1 && cmp_clk !== 1'b0) check(1'b0, $sformatf("trim changed to %b with cmp_clk %b", trim, cmp_clk));
+
+  // time the search's two cycles
+  // sample rises and falls only at falling edges of clk in a search, cmp_clk
+  // rises half a period after sample falls, and the trim moves only at a
+  // rising edge, half a period after sample rose and half a period before it
+  // falls. Each edge is read 1 ps late, after every process of its instant.
+  real fall_time = 0.0;
+  real sample_rise_time = -1.0e9;
+  real sample_fall_time = -1.0e9;
+  real trim_time = -1.0e9;
+
+  always @(negedge clk) fall_time = $realtime;
+
+  always @(posedge sample) begin
+    sample_rise_time = $realtime;
+    #0.001;
+    if (rst_n === 1'b1 && in_search(state)) begin
+      check(sample_rise_time == fall_time && !search_track(state),
+            $sformatf("sample rose in search cycle %0d away from the falling edge", state - SEARCH));
+    end
+  end
+
+  always @(negedge sample) begin
+    sample_fall_time = $realtime;
+    #0.001;
+    if (rst_n === 1'b1 && in_search(state)) begin
+      check(sample_fall_time == fall_time && search_track(state),
+            $sformatf("sample fell in search cycle %0d away from the falling edge", state - SEARCH));
+      check(sample_fall_time - sample_rise_time == PERIOD,
+            $sformatf("the top plates tracked for %0.3f ns in a search", sample_fall_time - sample_rise_time));
+      check(sample_fall_time - trim_time >= PERIOD / 2,
+            $sformatf("sample fell %0.3f ns after the trim moved", sample_fall_time - trim_time));
+      check(converter.inputs_on === 1'b0, "the model sampled the input in a search");
+    end
+  end
+
+  always @(posedge cmp_clk) begin
+    #0.001;
+    if (rst_n === 1'b1 && in_search(state))
+      check(sample === 1'b0 && $realtime - 0.001 - sample_fall_time == PERIOD / 2,
+            $sformatf("cmp_clk rose %0.3f ns after sample fell in a search", $realtime - 0.001 - sample_fall_time));
+  end
+
+  always @(trim) begin
+    trim_time = $realtime;
+    #0.001;
+    if (rst_n === 1'b1 && state != UNCHECKED)
+      check(sample === 1'b1 && trim_time == rise_time && trim_time - sample_rise_time == PERIOD / 2,
+            $sformatf("trim moved to %0d with sample %b, %0.3f ns after sample rose", trim, sample,
+                      trim_time - sample_rise_time));
+  end
+
+  // keep the input switches open in a search
+  // hold must stay high and boost low from the opening cycle to the closing
+  // one, so that the arrays sample VCM and never the input.
+  always @(sample or hold or boost) begin
+    #0.001;
+    if (rst_n === 1'b1 && in_search(state))
+      check(hold === 1'b1 && boost === 1'b0,
+            $sformatf("sample %b, hold %b, boost %b in a search", sample, hold, boost));
+  end
+
+  // report the calibration's latency
+  always @(posedge calibrate) edges_after_calibrate = 0;
+
+  always @(posedge calibrated) begin
+    #0.02;
+    if (rst_n === 1'b1)
+      $display("logic_bench: calibrated rose at rising edge %0d after rst_n rose, %0d after calibrate rose",
+               edges_after_release, edges_after_calibrate);
+  end
 
   always @(posedge valid)
     if (rst_n === 1'b1 && state != UNCHECKED) valid_rises++;
@@ -706,6 +806,7 @@ module logic_bench;
 
   task automatic release_reset();
     rst_n = 1'b1;
+    edges_after_release = 0;
     release_time = $realtime;
     first_after_release = 1'b1;
   endtask
@@ -869,7 +970,7 @@ module logic_bench;
     set_offset(2.1e-3);
     repeat (3) @(advanced);
     ask_search();
-    wait_for_state(SEARCH + LEAD_IN + 7, 30, "search before reset");
+    wait_for_state(SEARCH + LEAD_IN + 2 * 7, 40, "search before reset");
     #20.0 rst_n = 1'b0;
     #0.5;
     check(trim === 6'd32 && calibrated === 1'b0 && sample === 1'b0 && hold === 1'b1 && cmp_clk === 1'b0,
