@@ -185,7 +185,7 @@ The first comparison came 1526.24 ns after rst_n rose, at the 49th rising edge, 
 
 With the search of the first calibration, which compared on closed plates, the same testbench and model gave 3 failures, the searches at −9 mV, +5.3 mV and +2.1 mV (note 'Search on closed plates misses the top-plate trim'). The notes 'Model top plates off VCM during a search', 'Noisy search ends more than a code from its ideal' and 'Input-switch check read the model too early' give the other failures met while the calibration was added and reworked. Before the fix of the section 'Missing decisions', the testbench gave 59 failures, every one from conversions 24 and 25, which have a ready at the falling edge. Conversion 25 then gave code 768 where the ideal code is 512.
 
-The routed logic from `python3 flow/run_flow.py` (run on 2026-12-25 with NUM_CORES=1, RTL with the reworked search) closes with 0.008 ns of setup slack at the slow corner (ss, 1.60 V, -40 C) and 0.207 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), both with a 5% derate, and no routing violation. The same run gives 0.706 ns of setup slack at the fast corner and 0.692 ns of hold slack at the slow corner. It took 163 s of wall time and 164 s of CPU. The worst setup path is still the decision port into a bit register through its enable mux, now with a placement buffer on the decision fan-out (note 'Decision path at zero setup margin in the flow'). The search adds no path near it. At the slow corner the trim leaves the rising edge with 12.9 ns of slack to the falling edge, sample leaves the falling edge with 12.2 ns of slack to the next rising edge, and every asynchronous clear meets its recovery check against ready with at least 4.4 ns. The earlier figures of 0.143 ns and 0.209 ns came from the CI run of the first calibration.
+The routed logic from `python3 flow/run_flow.py` (run on 2026-12-25 with NUM_CORES=1, RTL with the reworked search) closes with 0.008 ns of setup slack at the slow corner (ss, 1.60 V, -40 C) and 0.207 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), both with a 5% derate, and no routing violation. The same run gives 0.706 ns of setup slack at the fast corner and 0.692 ns of hold slack at the slow corner. It took 163 s of wall time and 164 s of CPU. The worst setup path is still the decision port into a bit register through its enable mux, now with a placement buffer on the decision fan-out (note 'Decision path at zero setup margin in the flow'). The search adds no path near it. At the slow corner the trim leaves the rising edge with 12.9 ns of slack to the falling edge, sample leaves the falling edge with 12.2 ns of slack to the next rising edge, and every asynchronous clear meets its recovery check against ready with at least 4.4 ns. The earlier figures of 0.143 ns and 0.209 ns came from the CI run of the first calibration. A conversion's sample now leaves the block about 0.1 ns after hold at the fast corner, where it left before it, because it passes the OR with the search's register. The note 'sample leaves after hold since the search's falling-edge register' gives the figures and what this takes from the phases of state 4 in the top level.
 
 Each testbench takes well under a second of CPU time.
 
