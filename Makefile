@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := sar_bootstrap sar_cdac sar_cdac_control sar_comparator sar_vcm_buffer
+CELLS := sar_bootstrap sar_cdac sar_cdac_control sar_comparator sar_offset_trim sar_vcm_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
@@ -14,19 +14,20 @@ all: netlists logic stress layout
 
 netlists: $(NETLISTS)
 
-GENERATED := xschem/sar_cdac.sch xschem/sar_cdac_control.sch
+GENERATED := xschem/sar_cdac.sch xschem/sar_cdac_control.sch xschem/sar_offset_trim.sch
 
 # check the generated schematics
-# The committed schematics must be exactly what the script writes.
-build/xschem/generated.ok: xschem/make_sar_cdac.py $(GENERATED)
+# The committed schematics must be exactly what their scripts write.
+build/xschem/generated.ok: xschem/make_sar_cdac.py xschem/make_sar_offset_trim.py $(GENERATED)
 	@mkdir -p build/xschem/generated
 	$(PYTHON) xschem/make_sar_cdac.py build/xschem/generated
+	$(PYTHON) xschem/make_sar_offset_trim.py build/xschem/generated
 	@for sheet in $(GENERATED); do \
-	  cmp -s $$sheet build/xschem/generated/$$(basename $$sheet) || { echo "$$sheet differs from the output of make_sar_cdac.py"; exit 1; }; \
+	  cmp -s $$sheet build/xschem/generated/$$(basename $$sheet) || { echo "$$sheet differs from the output of its script"; exit 1; }; \
 	done
 	@touch $@
 
-build/xschem/sar_cdac.spice build/xschem/sar_cdac_control.spice: build/xschem/generated.ok
+build/xschem/sar_cdac.spice build/xschem/sar_cdac_control.spice build/xschem/sar_offset_trim.spice: build/xschem/generated.ok
 
 logic: build/logic/sar_logic.so build/logic/sar_logic_gates.spice
 
