@@ -1,6 +1,6 @@
 SAR ADC offset calibration
 
-.include ../build/xschem/sar_comparator.spice
+.include ../spice/sar_phases.spice
 .include ../spice/sar_logic_cosim.spice
 .csparam mismatch=mc_mm_switch
 .csparam half={vdd/2}
@@ -8,60 +8,57 @@ SAR ADC offset calibration
 .csparam common={vcm}
 
 * choose the run
-* A search run lets the logic calibrate three times. A bisection run holds the
-* logic in reset and takes one decision at a time, with the trim code and the
-* input level on sources that the control block alters.
-.param bisecting=0 searching={1-bisecting}
+* A search run lets the logic calibrate from its own clock. A bisection run
+* holds the logic in reset and takes one decision at a time, with the code
+* and the input on sources that the control block alters. A sweep run steps
+* all 64 codes on the bench's sources.
+.param bisecting=0 searching={1-bisecting} sweeping=0
+.param shifting={1-mc_mm_switch}
 
 * feed the supplies
 vmain main_source 0 {vdd}
 rmain main_source vdd 0.5
 vreference reference_source 0 {vref}
 rreference reference_source vref 10
+vcommon common_source 0 {vcm}
+rcommon common_source vcm 50
 
-* set the input and its shift
-* Each array samples its own VCM level on its top plate, so a shift sits in
-* series with the comparator's input. The search run adds 8 mV one way for the
-* second search and the other way for the third. A bisection run sets the
-* level and its shift on vlevel_n and vlevel_p.
-vlevel_n level_n_source 0 {vcm}
-vshift_n shift_n level_n_source pwl(0 0 2175n 0 2176n {searching*4m} 3000n {searching*4m} 3001n {-searching*4m})
-rlevel_n shift_n vcm_n 50
-vlevel_p level_p_source 0 {vcm}
-vshift_p shift_p level_p_source pwl(0 0 2175n 0 2176n {-searching*4m} 3000n {-searching*4m} 3001n {searching*4m})
-rlevel_p shift_p vcm_p 50
+* read the temperature
+btemperature temperature 0 v=temper
 
-* load the inputs with both arrays, array N on inp and array P on inn
-* The plates sit at VCM with static gates. Only the top-plate switches move.
-xcdac_n inp bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 0 0 0 0 0
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 0 0 0 0 0
-+ vdd 0 sample_top sample_top_b vref vcm_n vdd 0 sar_cdac
-xcdac_p inn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 0 0 0 0 0
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ 0 0 0 0 0 0 0 0 0
-+ vdd 0 sample_top sample_top_b vref vcm_p vdd 0 sar_cdac
-cwire_n inp 0 20f
-cwire_p inn 0 20f
+* set the input
+* With the input switches open, the input is a step of each array's VCM level
+* that comes with the trim's move, after the top plates have opened, so it
+* reaches the top plates through the arrays' own attenuation, as the sampled
+* input does. A nominal run searches with 8 mV one way, then the other way. A
+* bisection run sets the input on vbisect_input, and a sweep run adds 10 mV
+* at its last hold to measure the attenuation.
+vsearch_input search_input 0 pwl(0 {searching*shifting*8m} 1700n {searching*shifting*8m}
++ 1701n {-searching*shifting*8m})
+vsweep_input sweep_input search_input pwl(0 0 2560n 0 2561n {sweeping*10m})
+vbisect_input input_level sweep_input 0
+binput_n level_n common_source v=v(input_level)/2*(1 - v(sample_late)/{vdd})
+rlevel_n level_n vcm_n 50
+binput_p level_p common_source v=-v(input_level)/2*(1 - v(sample_late)/{vdd})
+rlevel_p level_p vcm_p 50
 
 * clock the logic
-vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n 31.25n)
+* The logic's power-up count runs on 60 cycles of a 250 MHz clock, so the
+* search starts on an idle converter 300 ns into the run. The converter's
+* own clock follows from 250 ns.
+vclock_fast clock_fast 0 pulse(0 {vdd} 0 0.2n 0.2n 1.8n 4n 60)
+vclock clock_source clock_fast pulse(0 {vdd} 250n 0.5n 0.5n 15.125n 31.25n)
 rclock clock_source clock_in 50
 xclock clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
 * reset and calibrate
-* Reset is released at 40 ns with calibrate high, so the first search waits
-* for the VCM buffer as after power-up. calibrate then rises twice more while
-* the logic is idle.
-vreset reset_source 0 pwl(0 0 40n 0 40.5n {searching*vdd})
+* Reset is released at 20 ns with calibrate low, and calibrate rises at
+* 300 ns. A nominal run lowers it and raises it again for a second search.
+vreset reset_source 0 pwl(0 0 20n 0 20.2n {searching*vdd})
 rreset reset_source rst_n 50
-vcalibrate calibrate_source 0 pwl(0 {searching*vdd} 2150n {searching*vdd} 2150.5n 0
-+ 2200n 0 2200.5n {searching*vdd} 2975n {searching*vdd} 2975.5n 0
-+ 3025n 0 3025.5n {searching*vdd})
+vcalibrate calibrate_source 0 pwl(0 0 300n 0 300.5n {searching*vdd}
++ 1650n {searching*vdd} 1650.5n {searching*vdd*(1-shifting)}
++ 1750n {searching*vdd*(1-shifting)} 1750.5n {searching*vdd})
 rcalibrate calibrate_source calibrate 50
 venable enable 0 0
 
@@ -76,24 +73,32 @@ xlogic clk rst_n enable calibrate ready decision
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid calibrated
 + vdd 0 sar_logic
 
-* take over in a bisection run
+* take over in a bisection or sweep run
 * Kit gates pass either the logic's sample, comparator clock and trim or the
-* bench's own, so both runs drive the same cells through the same buffers.
-vbench_sample bench_sample_source 0 pwl(0 {bisecting*vdd} 2n {bisecting*vdd} 2.5n 0)
+* bench's own, so every run drives the same cells through the same buffers.
+* The bench's comparison tracks until 2 ns, holds, and decides half a clock
+* period after the hold, as in a search. A sweep holds each code for 24 ns of
+* a 40 ns period, with the code changing 5 ns before each hold, while the
+* units are parked.
+vbench_sample bench_sample_source 0 pulse({bisecting*vdd} 0 2n 0.1n 0.1n 24n 40n)
 rbench_sample bench_sample_source bench_sample 50
-vbench_clock bench_clock_source 0 pwl(0 0 4.5n 0 5n {bisecting*vdd})
+vbench_clock bench_clock_source 0 pwl(0 0 17.6n 0 18.1n {bisecting*(1-sweeping)*vdd})
 rbench_clock bench_clock_source bench_clock 50
 vselect select 0 {bisecting*vdd}
-vcode5 code5 0 {vdd}
-vcode4 code4 0 0
-vcode3 code3 0 0
-vcode2 code2 0 0
-vcode1 code1 0 0
-vcode0 code0 0 0
+vcode5 code5_static 0 {vdd}
+vcode4 code4_static 0 0
+vcode3 code3_static 0 0
+vcode2 code2_static 0 0
+vcode1 code1_static 0 0
+vcode0 code0_static 0 0
+vsweep5 code5 code5_static pulse(0 {sweeping*vdd} 1275n 0.1n 0.1n 1280n 2560n)
+vsweep4 code4 code4_static pulse(0 {sweeping*vdd} 635n 0.1n 0.1n 640n 1280n)
+vsweep3 code3 code3_static pulse(0 {sweeping*vdd} 315n 0.1n 0.1n 320n 640n)
+vsweep2 code2 code2_static pulse(0 {sweeping*vdd} 155n 0.1n 0.1n 160n 320n)
+vsweep1 code1 code1_static pulse(0 {sweeping*vdd} 75n 0.1n 0.1n 80n 160n)
+vsweep0 code0 code0_static pulse(0 {sweeping*vdd} 35n 0.1n 0.1n 40n 80n)
 
 xsample_or sample bench_sample 0 0 vdd vdd sample_either sky130_fd_sc_hd__or2_1
-xsample_top sample_either 0 0 vdd vdd sample_top sky130_fd_sc_hd__buf_2
-xsample_top_b sample_top 0 0 vdd vdd sample_top_b sky130_fd_sc_hd__inv_1
 xclock_or cmp_clk bench_clock 0 0 vdd vdd clock_either sky130_fd_sc_hd__or2_1
 xcomparator_clock clock_either 0 0 vdd vdd comparator_clock sky130_fd_sc_hd__clkbuf_2
 xtrim5 trim5 code5 select 0 0 vdd vdd trim_in5 sky130_fd_sc_hd__mux2_1
@@ -103,9 +108,43 @@ xtrim2 trim2 code2 select 0 0 vdd vdd trim_in2 sky130_fd_sc_hd__mux2_1
 xtrim1 trim1 code1 select 0 0 vdd vdd trim_in1 sky130_fd_sc_hd__mux2_1
 xtrim0 trim0 code0 select 0 0 vdd vdd trim_in0 sky130_fd_sc_hd__mux2_1
 
+* derive the hold phases as the top level does
+xphases sample_either boost hold sample_top sample_switch sample_late boost_switch hold_cdac vdd 0 sar_phases
+
+* hold both arrays with their bottoms on VCM
+* The drivers' gates are static, so the arrays' control cells are left out
+* and only the top-plate switches move.
+xcdac_p top_p bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 bot_pd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0
++ vdd 0 sample_top sample_top_b vref vcm_p vdd 0 sar_cdac
+xcdac_n top_n bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 bot_nd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0
++ vdd 0 sample_top sample_top_b vref vcm_n vdd 0 sar_cdac
+xsample_top_b sample_top 0 0 vdd vdd sample_top_b sky130_fd_sc_hd__inv_1
+
+* decouple VREF as both arrays do
+xdecouple vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=12 m=1
+cwire_p top_p 0 20f
+cwire_n top_n 0 20f
+* leak the top plates as the top level does
+* About 1 pA at 0.6 V from the switches' junctions. It also gives ngspice a
+* DC path on the floating plates, where its Newton iterations stall without
+* one since the trim's bridge hangs on them.
+rleak_p top_p vcm 1t
+rleak_n top_n vcm 1t
+
+* trim the top plates
+xtrim top_p top_n trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 sample_top sample_late vref vcm vdd 0
++ sar_offset_trim
+
 * compare
-xdut inp inn comparator_clock trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 outp outn vdd 0
-+ sar_comparator
+xcomparator top_n top_p comparator_clock outp outn vdd 0 sar_comparator
 
 * load the outputs with the decision buffer and the ready path
 xdecision outp 0 0 vdd vdd decision sky130_fd_sc_hd__buf_1
@@ -114,24 +153,44 @@ xready_delay1 either 0 0 vdd vdd ready_mid sky130_fd_sc_hd__dlygate4sd3_1
 xready_delay2 ready_mid 0 0 vdd vdd ready_late sky130_fd_sc_hd__dlygate4sd3_1
 xready_delay3 ready_late 0 0 vdd vdd ready sky130_fd_sc_hd__dlygate4sd3_1
 
-* solve with KLU
-.option klu
-.save v(calibrated) v(cmp_clk) v(rst_n) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-+ v(outp) v(outn)
+* keep the analog step control
+* XSPICE lowers trtol from 7 to 1 whenever an A device is present. The logic
+* only sets levels here, and the analog default cut the search run's CPU time
+* by a third at ss_cold.
+.option xtrtol=7
+
+* solve with Sparse
+* KLU's Newton iterations stall here around the floating top plates and the
+* trim's bridge, at about 28 a time point in the idle cycles. The first 30 ns
+* at ss_cold took 16.6 s with KLU and 0.9 s with Sparse 1.3.
+.save v(calibrated) v(cmp_clk) v(rst_n) v(calibrate) v(sample) v(hold) v(boost) v(temperature)
++ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(outp) v(outn) v(either) v(top_n) v(top_p)
++ v(comparator_clock) v(sample_switch) v(input_level)
 
 .control
-* search three times
-echo "calibration: three searches"
-alterparam bisecting = 0
-reset
-tran 0.1n 3800n 0 2n
-meas tran released when v(rst_n)=$&half rise=1
-meas tran first_comparison when v(cmp_clk)=$&half rise=1
-let first_comparison_ns = 1e9*(first_comparison - released)
-echo "first_comparison_ns = $&first_comparison_ns"
 set codes = ( )
 set ends = ( )
-foreach search 1 2 3
+set rounds = ( 1 )
+if mismatch = 0
+  set rounds = ( 1 2 )
+end
+
+* search
+* A sample run searches once with no shift. A nominal run searches with
+* +8 mV, then with -8 mV.
+echo "calibration: search"
+alterparam bisecting = 0
+alterparam sweeping = 0
+reset
+if mismatch = 1
+  tran 0.1n 1650n 0 2n
+else
+  tran 0.1n 3150n 0 2n
+end
+meas tran corner_temperature find v(temperature) at=1n
+set corner_temperature = "$&corner_temperature"
+meas tran started when v(calibrate)=$&half rise=1
+foreach search $rounds
   meas tran done when v(calibrated)=$&half rise=$search
   let found = 0
   foreach bit 5 4 3 2 1 0
@@ -144,151 +203,187 @@ foreach search 1 2 3
   set ends = ( $ends "$&done" )
   echo "calibration: search $search ended at $&done s with code $&found"
 end
+let search_ns = 1e9*($ends[1] - started)
+echo "search_ns = $&search_ns"
+
+* check that no input switch closed
+* With hold high through the search the phase cells keep the input switches
+* open, and boost stays low.
+meas tran input_switch_high max v(sample_switch) from=300n to=$ends[1]
+meas tran boost_high max v(boost) from=300n to=$ends[1]
+if input_switch_high > half or boost_high > half
+  echo "error: an input switch closed during the search"
+  quit 1
+end
 destroy all
 
 * check the schedule
-* Each shift must change only after the search before it has ended, or the
-* figures would mix two inputs.
-if $ends[1] > 2150e-9 or $ends[2] < 2200e-9 or $ends[2] > 2975e-9 or $ends[3] < 3025e-9
-  echo "error: a search ended outside its window"
-  quit 1
+if mismatch = 0
+  if $ends[1] > 1650e-9 or $ends[2] < 1750e-9
+    echo "error: a search ended outside its window"
+    quit 1
+  end
 end
 
 * hand the comparator to the bench
-* Sources are altered from here on, so the circuit and its mismatch draw are
-* kept for every decision.
 alterparam bisecting = 1
 reset
 
 * find each residual by bisection
-set shifts = ( 0 8e-3 -8e-3 )
+* Each residual is the input, in series with the shift of its search, at which
+* the decision turns over, first within 3 mV and then within 40 mV. The held code of the first search is then judged at
+* the other end of the junction range.
+set cases = ( 1 )
+set shifts = ( 0 )
+set labels = ( calibrated )
+if mismatch = 0
+  set cases = ( 1 2 3 )
+  set shifts = ( 8e-3 -8e-3 8e-3 )
+  set labels = ( shifted shifted drift )
+  set codes = ( $codes $codes[1] )
+end
+set other_temperature = 125
+if $corner_temperature > 100
+  set other_temperature = -40
+end
 set residuals = ( )
-foreach search 1 2 3
-  set code = $codes[$search]
+foreach case $cases
+  set code = $codes[$case]
+  if $case = 3
+    option temp = $other_temperature
+  end
   foreach bit 5 4 3 2 1 0
     let bit_level = supply*(floor($code/2^$bit) - 2*floor($code/2^($bit + 1)))
     alter vcode{$bit} dc = $&bit_level
   end
-  let low = -25e-3
-  let high = 25e-3
-  repeat 12
-    let middle = (low + high)/2
-    let level_n = common + (middle + $shifts[$search])/2
-    let level_p = common - (middle + $shifts[$search])/2
-    alter vlevel_n dc = $&level_n
-    alter vlevel_p dc = $&level_p
-    tran 0.05n 8.5n 0 0.25n
-    meas tran out_p find v(outp) at=8.4n
-    meas tran out_n find v(outn) at=8.4n
-    set verdict = 0
-    if out_p > out_n
-      set verdict = 1
+  let window = 3e-3
+  let steps = 9
+  let tries = 2
+  while tries > 0
+    let tries = tries - 1
+    let low = -window
+    let high = window
+    while steps > 0
+      let steps = steps - 1
+      let middle = (low + high)/2
+      let level = middle + $shifts[$case]
+      alter vbisect_input dc = $&level
+      tran 0.05n 24n 0 0.25n
+      meas tran out_p find v(outp) at=23.9n
+      meas tran out_n find v(outn) at=23.9n
+      meas tran run_temperature find v(temperature) at=1n
+      set run_temperature = "$&run_temperature"
+      set verdict = 0
+      if out_p > out_n
+        set verdict = 1
+      end
+      destroy all
+      if $verdict = 1
+        let high = middle
+      else
+        let low = middle
+      end
     end
-    destroy all
-    if $verdict = 1
-      let high = middle
+    if tries > 0 and (low = -window or high = window)
+      echo "calibration: the $labels[$case] threshold lies outside 3 mV, searching 40 mV"
+      let window = 40e-3
+      let steps = 13
     else
-      let low = middle
+      let tries = 0
     end
+  end
+  if low = -window or high = window
+    echo "calibration: the $labels[$case] residual lies at the edge of its window"
   end
   let residual = abs(low + high)/2
   set residuals = ( $residuals "$&residual" )
-  echo "calibration: residual $&residual V at code $code after search $search"
-end
-let calibrated_offset_mv = 1e3*$residuals[1]
-let shifted_offset_mv = 1e3*$residuals[2]
-if $residuals[3] > $residuals[2]
-  let shifted_offset_mv = 1e3*$residuals[3]
-end
-echo "calibrated_offset_mv = $&calibrated_offset_mv"
-echo "shifted_offset_mv = $&shifted_offset_mv"
 
-* sweep every code in a run without mismatch
-* The middle code, both ends and each single-bit code are searched over the
-* whole window. Every other code is searched first within 0.12 mV of the sum
-* of its bits' shifts, and over 1.5 mV when it falls outside.
+  * time a decision 5 mV past the threshold
+  * The decision time follows the temperature, so it shows that a change of
+  * temperature took effect.
+  let level = (low + high)/2 + $shifts[$case] + 5e-3
+  alter vbisect_input dc = $&level
+  tran 0.05n 24n 0 0.25n
+  meas tran clock_at when v(comparator_clock)=$&half rise=1
+  meas tran decided_at when v(either)=$&half rise=1
+  let decision_ns = 1e9*(decided_at - clock_at)
+  set decision_ns = "$&decision_ns"
+  destroy all
+  echo "calibration: $labels[$case] residual $&residual V at code $code, $run_temperature C, decision $decision_ns ns"
+  if $case = 1
+    set corner_decision_ns = $decision_ns
+  end
+end
+
+* report the residuals
+if mismatch = 1
+  let calibrated_offset_mv = 1e3*$residuals[1]
+  echo "calibrated_code = $codes[1]"
+  echo "calibrated_offset_mv = $&calibrated_offset_mv"
+else
+  let shifted_offset_mv = 1e3*$residuals[1]
+  if $residuals[2] > $residuals[1]
+    let shifted_offset_mv = 1e3*$residuals[2]
+  end
+  let drift_offset_mv = 1e3*$residuals[3]
+  echo "shifted_codes = $codes[1] $codes[2]"
+  echo "shifted_offset_mv = $&shifted_offset_mv"
+  echo "corner_temperature = $corner_temperature"
+  echo "drift_temperature = $run_temperature"
+  echo "corner_decision_ns = $corner_decision_ns"
+  echo "drift_decision_ns = $decision_ns"
+  echo "drift_offset_mv = $&drift_offset_mv"
+end
+
+* read every code from the top plates
+* The code counts up once every 40 ns, and each shift is read at the end of
+* its hold, where the trim has settled. A 65th hold of code 0 with a 10 mV
+* input gives the attenuation that refers every shift to the input.
 if mismatch = 0
-  echo "calibration: threshold of every trim code"
-  let thresholds = vector(64)
-  foreach code 32 0 63 1 2 4 8 16 3 5 6 7 9 10 11 12 13 14 15 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62
-    foreach bit 5 4 3 2 1 0
-      let bit_level = supply*(floor($code/2^$bit) - 2*floor($code/2^($bit + 1)))
-      alter vcode{$bit} dc = $&bit_level
-    end
-    let low = -25e-3
-    let high = 25e-3
-    let steps = 12
-    let whole = 1
-    if $code = 3 or ($code > 4 and $code <> 8 and $code <> 16 and $code <> 32 and $code < 63)
-      let predicted = thresholds[0]
-      foreach bit 5 4 3 2 1 0
-        let weight = floor($code/2^$bit) - 2*floor($code/2^($bit + 1))
-        let predicted = predicted + weight*(thresholds[2^$bit] - thresholds[0])
-      end
-      let low = predicted - 0.12e-3
-      let high = predicted + 0.12e-3
-      let steps = 4
-      let whole = 0
-    end
-    let tries = 2
-    while tries > 0
-      let tries = tries - 1
-      let first_low = low
-      let first_high = high
-      while steps > 0
-        let steps = steps - 1
-        let middle = (low + high)/2
-        let level_n = common + middle/2
-        let level_p = common - middle/2
-        alter vlevel_n dc = $&level_n
-        alter vlevel_p dc = $&level_p
-        tran 0.05n 8.5n 0 0.25n
-        meas tran out_p find v(outp) at=8.4n
-        meas tran out_n find v(outn) at=8.4n
-        set verdict = 0
-        if out_p > out_n
-          set verdict = 1
-        end
-        destroy all
-        if $verdict = 1
-          let high = middle
-        else
-          let low = middle
-        end
-      end
-      if whole = 0 and (low = first_low or high = first_high)
-        let low = predicted - 1.5e-3
-        let high = predicted + 1.5e-3
-        let steps = 8
-        let whole = 1
-        echo "calibration: code $code lies away from its predicted threshold"
-      else
-        let tries = 0
-      end
-    end
-    if low = -25e-3 or high = 25e-3 or low = first_low or high = first_high
-      echo "error: the threshold of code $code lies outside its window"
-      quit 1
-    end
-    let thresholds[$code] = (low + high)/2
+  echo "calibration: shift of every trim code"
+  option temp = $corner_temperature
+  alterparam sweeping = 1
+  reset
+  foreach bit 5 4 3 2 1 0
+    alter vcode{$bit} dc = 0
   end
-  let low_end = thresholds[0] - thresholds[32]
-  let high_end = thresholds[32] - thresholds[63]
-  let trim_range_mv = 1e3*low_end
-  if high_end < low_end
-    let trim_range_mv = 1e3*high_end
-  end
+  alter vbisect_input dc = 0
+  tran 0.1n 2602n 0 1n
+  let difference = v(top_n) - v(top_p)
+  meas tran with_input find difference at=2585.5n
+  meas tran without_input find difference at=25.5n
+  meas tran middle find difference at=1305.5n
+  let attenuation = (with_input - without_input)/10e-3
+  echo "attenuation = $&attenuation"
   let trim_step_mv = 0
-  foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-    let difference = 1e3*abs(thresholds[$code - 1] - thresholds[$code])
-    if difference > trim_step_mv
-      let trim_step_mv = difference
+  let smallest_step_mv = 1e3
+  let code = 0
+  while code < 64
+    let at = (40*code + 25.5)*1e-9
+    meas tran level find difference at=$&at
+    let shift_mv = 1e3*(level - middle)/attenuation
+    echo "calibration: code $&code shift $&shift_mv mV"
+    if code = 0
+      let low_end_mv = -shift_mv
+    else
+      let step_mv = shift_mv - previous_mv
+      if step_mv > trim_step_mv
+        let trim_step_mv = step_mv
+      end
+      if step_mv < smallest_step_mv
+        let smallest_step_mv = step_mv
+      end
     end
+    let previous_mv = shift_mv
+    let code = code + 1
   end
-  echo "calibration: thresholds in volts from code 0 to 63"
-  print thresholds
+  let trim_range_mv = low_end_mv
+  if previous_mv < low_end_mv
+    let trim_range_mv = previous_mv
+  end
   echo "trim_range_mv = $&trim_range_mv"
   echo "trim_step_mv = $&trim_step_mv"
+  echo "smallest_step_mv = $&smallest_step_mv"
 end
 
 quit

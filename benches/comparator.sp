@@ -32,6 +32,14 @@ xcdac_n inp bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 
 xcdac_p inn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd sample_top vref vcm_p vdd 0 sar_dac
 
+* Load them with the offset trim at its middle code, moving at each hold
+vcommon vcm_trim 0 {vcm}
+xpark_a sample_top 0 0 vdd vdd park_mid sky130_fd_sc_hd__dlygate4sd3_1
+xpark_b park_mid 0 0 vdd vdd park sky130_fd_sc_hd__dlygate4sd3_1
+xtrim inn inp vdd 0 0 0 0 0 sample_top park vref vcm_trim vdd 0 sar_offset_trim
+rleak_p inn vcm_trim 1t
+rleak_n inp vcm_trim 1t
+
 * Clock the comparator, a warm-up pulse and then one pulse per measured decision
 vclk clk_source 0 pwl(0 0 3n 0 3.5n {vdd} 13n {vdd} 13.5n 0 25n 0 25.5n {vdd} 35n {vdd} 35.5n 0
 + 75n 0 75.5n {vdd} 85n {vdd} 85.5n 0 125n 0 125.5n {vdd} 135n {vdd} 135.5n 0)

@@ -20,10 +20,11 @@ rclock clock_source clk_in 50
 * Reset is released 540 ns after the supply starts, past the power-up time
 * of the VCM buffer, so no conversion runs on a VCM still rising.
 vreset rst_n 0 pwl(0 0 540n 0 540.5n {vdd})
-venable enable 0 {vdd}
-* Convert with calibrate low. The rows of these decks subtract the zero-input
-* code or check codes directly, so the untrimmed comparator serves.
-vcalibrate calibrate 0 0
+* Enable stays high and calibrate low unless a deck sets these times after
+* including the rig. The defaults lie far beyond every run.
+.param pause_from=1 pause_to=2 calibrate_at=1
+venable enable 0 pwl(0 {vdd} {pause_from} {vdd} {pause_from+0.5n} 0 {pause_to} 0 {pause_to+0.5n} {vdd})
+vcalibrate calibrate 0 pwl(0 0 {calibrate_at} 0 {calibrate_at+0.5n} {vdd})
 
 * converter
 xadc vin_p vin_n vcm_in vref clk_in clk
@@ -32,7 +33,7 @@ xadc vin_p vin_n vcm_in vref clk_in clk
 + gnd_p8 gnd_p7 gnd_p6 gnd_p5 gnd_p4 gnd_p3 gnd_p2 gnd_p1 gnd_p0
 + ref_n8 ref_n7 ref_n6 ref_n5 ref_n4 ref_n3 ref_n2 ref_n1 ref_n0
 + gnd_n8 gnd_n7 gnd_n6 gnd_n5 gnd_n4 gnd_n3 gnd_n2 gnd_n1 gnd_n0
-+ ready decision vdd 0 sar_adc
++ trim5 trim4 trim3 trim2 trim1 trim0 ready decision vdd 0 sar_adc
 xlogic clk rst_n enable calibrate ready decision
 + sample boost hold cmp_clk
 + ref_p8 ref_p7 ref_p6 ref_p5 ref_p4 ref_p3 ref_p2 ref_p1 ref_p0

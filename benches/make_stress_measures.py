@@ -16,6 +16,7 @@ GROUPS = {
     "vcm_buffer": ["xvcm"],
     "cdac_p": ["xcdac_p", "xarray"],
     "cdac_n": ["xcdac_n", "xarray"],
+    "offset_trim": ["xtrim"],
 }
 
 

@@ -125,10 +125,12 @@ def run_blocks(setting):
         fields = line.split()
         if len(fields) == 3 and fields[0] == "parameter":
             values[fields[1]] = float(fields[2])
+        elif len(fields) == 3 and fields[0] == "trim_shift":
+            values[f"trim_shift{fields[1]}"] = float(fields[2])
         elif len(fields) == 5 and fields[0] == "delay":
             delays.append([float(field) for field in fields[1:]])
     needed = [f"cap_{side}{plate}" for side in "pn" for plate in PLATES]
-    needed += ["top_p", "top_n", "threshold", "offset"]
+    needed += ["top_p", "top_n", "threshold", "offset", "trim_shift0", "trim_shift63"]
     missing = [name for name in needed if name not in values]
     if missing or len(delays) != 3:
         raise BenchError(f"the block log lacks {', '.join(missing) or 'the three delays'}")
@@ -227,6 +229,7 @@ def parameters(setting):
             total += values[f"cap_{side}{plate}"]
         model[f"parasitic_{side}"] = values[f"top_{side}"] - total
     model["offset"] = values["offset"]
+    model["trim_step"] = (values["trim_shift63"] - values["trim_shift0"]) / 63
     model.update(comparator_delay(delays))
     integration_ns = delays[0, 3]
     model["noise"] = comparator_noise(folder, integration_ns)
@@ -249,6 +252,7 @@ def parameters(setting):
     print(f"comparator_noise_mv = {model['noise'] / attenuation * 1e3:.4f}")
     print(f"comparator_integration_ns = {integration_ns:.3f}")
     print(f"comparator_delay_1mv_ns = {model['delay_1mv']:.3f}")
+    print(f"trim_step_model_mv = {model['trim_step'] / attenuation * 1e3:.4f}")
     for side in "pn":
         print(f"sampler_hd2_{side}_db = {lags[side]['hd2_db']:.1f}")
         print(f"sampler_hd3_{side}_db = {lags[side]['hd3_db']:.1f}")
@@ -292,7 +296,7 @@ def spectrum_bench(setting):
 
 
 def linearity_bench(setting):
-    parameters(setting)
+    model, attenuation = parameters(setting)
     folder = setting["folder"]
     compile_model(folder)
     arguments = [f"+ramp_from={-RAMP_SPAN}", f"+ramp_to={RAMP_SPAN}", f"+conversions={RAMP_CONVERSIONS}"]
@@ -302,6 +306,14 @@ def linearity_bench(setting):
     print(f"noiseless_dnl_lsb = {quiet['dnl_lsb']:.3f}")
     print(f"dnl_lsb = {noisy['dnl_lsb']:.3f}")
     print(f"missing_codes = {quiet['missing_codes']}")
+
+    # search the trim with the comparator's noise
+    # The residual is what the code leaves of the sample's offset, referred
+    # to the converter's input.
+    code = int(record(folder, "search", ["+search"], setting["seed"])[0])
+    residual = abs(model["offset"] - model["trim_step"] * (code - 32)) / attenuation
+    print(f"calibrated_code = {code}")
+    print(f"calibrated_offset_mv = {residual * 1e3:.4f}")
 
 
 def transistor_codes(setting):

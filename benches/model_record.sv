@@ -42,18 +42,21 @@ module model_record;
   string inputs_path, codes_path;
   int    inputs_file, codes_file, conversions, cycles, taken;
   real   amplitude, ramp_from, ramp_to, dc_level, vcm, start;
-  bit    is_dc, is_sine, is_ramp;
+  bit    is_dc, is_sine, is_ramp, is_search;
 
   initial begin
     vcm = 0.6;
     is_dc = $value$plusargs("inputs=%s", inputs_path);
     is_sine = $value$plusargs("amplitude=%f", amplitude);
     is_ramp = $value$plusargs("ramp_from=%f", ramp_from);
-    if (is_dc + is_sine + is_ramp != 1) $fatal(1, "give exactly one of +inputs, +amplitude, +ramp_from");
+    is_search = $test$plusargs("search");
+    if (is_dc + is_sine + is_ramp + is_search != 1)
+      $fatal(1, "give exactly one of +inputs, +amplitude, +ramp_from, +search");
+    calibrate = is_search;
     if (!$value$plusargs("codes=%s", codes_path)) $fatal(1, "no +codes=FILE");
     if (is_sine && !$value$plusargs("cycles=%d", cycles)) $fatal(1, "a sine needs +cycles");
     if (is_ramp && !$value$plusargs("ramp_to=%f", ramp_to)) $fatal(1, "a ramp needs +ramp_to");
-    if (!is_dc && !$value$plusargs("conversions=%d", conversions)) $fatal(1, "no +conversions");
+    if (!is_dc && !is_search && !$value$plusargs("conversions=%d", conversions)) $fatal(1, "no +conversions");
     if (is_dc) begin
       inputs_file = $fopen(inputs_path, "r");
       if (inputs_file == 0) $fatal(1, "cannot open %s", inputs_path);
@@ -101,6 +104,17 @@ module model_record;
     #(4 * PERIOD + 3.0);
     rst_n = 1'b1;
   end
+
+  // record the trim code of a search
+  // A search record raises calibrate with reset, so the search runs at the
+  // end of the power-up count and no conversion comes before it.
+  always @(posedge calibrated)
+    if (is_search) begin
+      $fdisplay(codes_file, "%0d", trim);
+      $fclose(codes_file);
+      $display("model_record: search ended with trim %0d", trim);
+      $finish;
+    end
 
   // record the codes
   // The first conversion after reset is thrown away.

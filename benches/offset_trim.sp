@@ -71,6 +71,8 @@ xcdac_n topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd sample_top vref vcm vdd 0 sar_dac
 cwire_p topp 0 20f
 cwire_n topn 0 20f
+rleak_p topp vcm 1t
+rleak_n topn vcm 1t
 
 * hold the comparator in reset on the top plates
 xcomparator topn topp 0 outp outn vdd 0 sar_comparator

@@ -25,8 +25,9 @@ def main(argv=None):
     try:
         time, signals = read_wrdata(arguments.wrdata, SIGNALS)
         found = codes(time, signals, vdd)
-        if len(found) != 2:
-            raise MeasurementError(f"found {len(found)} conversions, expected a warm-up and one more")
+        if len(found) != 3:
+            raise MeasurementError(f"found {len(found)} conversions, expected a warm-up, one before "
+                                   "the calibration and one after")
     except MeasurementError as error:
         print(f"error: {error}")
         return 1
@@ -34,6 +35,8 @@ def main(argv=None):
     print(f"warmup_code = {found[0][1]}")
     print(f"zero_code = {found[1][1]}")
     print(f"offset_mv = {offset_volts(found[1][1], vref) * 1e3:.3f}")
+    print(f"calibrated_code = {found[2][1]}")
+    print(f"calibrated_code_error_lsb = {abs(found[2][1] - 2 ** (BITS - 1))}")
     return 0
 
 

@@ -1,6 +1,7 @@
 * SAR ADC top level
 
 .include sar_dac.spice
+.include sar_phases.spice
 
 .subckt sar_adc vin_p vin_n vcm_in vref clk_in clk
 + sample boost hold cmp_clk
@@ -8,7 +9,7 @@
 + gnd_p8 gnd_p7 gnd_p6 gnd_p5 gnd_p4 gnd_p3 gnd_p2 gnd_p1 gnd_p0
 + ref_n8 ref_n7 ref_n6 ref_n5 ref_n4 ref_n3 ref_n2 ref_n1 ref_n0
 + gnd_n8 gnd_n7 gnd_n6 gnd_n5 gnd_n4 gnd_n3 gnd_n2 gnd_n1 gnd_n0
-+ ready decision vdd vss
++ trim5 trim4 trim3 trim2 trim1 trim0 ready decision vdd vss
 
 * buffer clock
 xclock clk_in vss vss vdd vdd clk sky130_fd_sc_hd__clkbuf_4
@@ -53,24 +54,7 @@ xgnd_n1 gnd_n1 vss vss vdd vdd gnd_n1_b sky130_fd_sc_hd__buf_2
 xgnd_n0 gnd_n0 vss vss vdd vdd gnd_n0_b sky130_fd_sc_hd__buf_2
 
 * derive hold phases
-* At the hold the top plates open on the falling sample, the input switches
-* one delay cell later and the VCM switches two delay cells later. At the
-* track start the order reverses: the top plates close first while the
-* bottom plates still sit at VCM, the VCM switches open one delay cell later
-* and the input switches close after two. No plate is left floating while
-* its top plate jumps, so no plate kicks the boosted gate below ground.
-xsample_buf sample vss vss vdd vdd sample_b sky130_fd_sc_hd__buf_2
-xsample_delay1 sample_b vss vss vdd vdd sample_mid sky130_fd_sc_hd__dlygate4sd3_1
-xsample_delay2 sample_mid vss vss vdd vdd sample_late sky130_fd_sc_hd__dlygate4sd3_1
-xsample_top sample_b vss vss vdd vdd sample_top sky130_fd_sc_hd__buf_2
-xsample_switch sample_mid sample_late vss vss vdd vdd sample_switch sky130_fd_sc_hd__and2_2
-xboost_buf boost vss vss vdd vdd boost_b sky130_fd_sc_hd__buf_2
-xboost_delay boost_b vss vss vdd vdd boost_late sky130_fd_sc_hd__dlygate4sd3_1
-xboost_switch boost_late vss vss vdd vdd boost_switch sky130_fd_sc_hd__buf_2
-xhold_buf hold vss vss vdd vdd hold_b sky130_fd_sc_hd__buf_2
-xhold_delay1 hold_b vss vss vdd vdd hold_mid sky130_fd_sc_hd__dlygate4sd3_1
-xhold_delay2 hold_mid vss vss vdd vdd hold_late sky130_fd_sc_hd__dlygate4sd3_1
-xhold_cdac hold_mid hold_late vss vss vdd vdd hold_cdac sky130_fd_sc_hd__and2_2
+xphases sample boost hold sample_top sample_switch sample_late boost_switch hold_cdac vdd vss sar_phases
 
 * sample inputs
 
@@ -86,6 +70,11 @@ xcdac_n top_n bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 bot
 + ref_n8_b ref_n7_b ref_n6_b ref_n5_b ref_n4_b ref_n3_b ref_n2_b ref_n1_b ref_n0_b
 + gnd_n8_b gnd_n7_b gnd_n6_b gnd_n5_b gnd_n4_b gnd_n3_b gnd_n2_b gnd_n1_b gnd_n0_b
 + hold_cdac sample_top vref vcm vdd vss sar_dac
+
+* trim the offset
+* The trim's units on topp track VCM with the top plates and move at the hold,
+* after the top plates have opened.
+xtrim top_p top_n trim5 trim4 trim3 trim2 trim1 trim0 sample_top sample_late vref vcm vdd vss sar_offset_trim
 
 * compare top plates
 * topn sits above topp exactly when vin_p is above vin_n, so topn is the positive input.
@@ -109,6 +98,13 @@ xvcm vcm_in vcm vdd vss sar_vcm_buffer
 * estimate top-level wires
 cw_top_p top_p vss 20f
 cw_top_n top_n vss 20f
+
+* estimate the top plates' leakage
+* About 1 pA at 0.6 V from the switches' junctions. It also gives ngspice a
+* DC path on the floating plates, where its Newton iterations stall without
+* one since the trim's bridge hangs on them.
+rleak_top_p top_p vcm 1t
+rleak_top_n top_n vcm 1t
 cw_vcm vcm vss 100f
 cw_vref vref vss 100f
 

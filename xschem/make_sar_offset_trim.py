@@ -39,10 +39,6 @@ class TrimSheet(Sheet):
         self.lines = [line.replace("make_sar_cdac.py", "make_sar_offset_trim.py") for line in self.lines]
 
 
-def trim_net(k):
-    return "vss" if k == "f" else f"trim{k}"
-
-
 def write_trim():
     sheet = TrimSheet("Offset trim on the top plates")
 
@@ -73,14 +69,15 @@ def write_trim():
     for column, k in enumerate(GROUPS):
         x = 300 * column
         sheet.place("sky130_fd_pr/pfet_01v8.sym", x, -700, f"name=MR{k} " + fet("pfet_01v8", REF_WIDTH[k]),
-                    {"S": "vref", "G": f"ref_gate{k}", "D": f"bot{k}", "B": "vref"})
+                    {"S": "vref", "G": "drive_b" if k == "f" else f"ref_gate{k}", "D": f"bot{k}", "B": "vref"})
         sheet.place("sky130_fd_pr/nfet_01v8.sym", x, -550, f"name=MG{k} " + fet("nfet_01v8", GND_WIDTH[k]),
-                    {"D": f"bot{k}", "G": f"gnd_gate{k}", "S": "vss", "B": "vss"})
+                    {"D": f"bot{k}", "G": "vss" if k == "f" else f"gnd_gate{k}", "S": "vss", "B": "vss"})
         sheet.place("sky130_fd_pr/nfet_01v8.sym", x, -400, f"name=MVN{k} " + fet("nfet_01v8", VCM_WIDTH[k]),
-                    {"D": f"bot{k}", "G": f"vcm_on{k}", "S": "vcm", "B": "vss"})
+                    {"D": f"bot{k}", "G": "vcm_on", "S": "vcm", "B": "vss"})
         sheet.place("sky130_fd_pr/pfet_01v8.sym", x, -250, f"name=MVP{k} " + fet("pfet_01v8", VCM_WIDTH[k]),
-                    {"S": "vcm", "G": f"vcm_off{k}", "D": f"bot{k}", "B": "vdd"})
-    sheet.text(0, -800, f"VREF pfet: {WHY_REF}. Ground nfet: {WHY_GND}. VCM gate: {WHY_VCM}")
+                    {"S": "vcm", "G": "vcm_off", "D": f"bot{k}", "B": "vdd"})
+    sheet.text(0, -800, f"VREF pfet: {WHY_REF}. Ground nfet: {WHY_GND}. VCM gate: {WHY_VCM}. "
+                        "The fixed unit's ground nfet stays off and is kept for the matching load")
 
     # place reset switches
     for column, node in enumerate(("bridge", "replica")):
@@ -91,41 +88,41 @@ def write_trim():
                     {"S": "vcm", "G": "reset_b", "D": node, "B": "vdd"})
     sheet.text(2400, -800, f"Reset gate: {WHY_RESET}")
 
-    # place break-before-make gates
-    for column, k in enumerate(GROUPS):
+    # place shared break-before-make phases
+    sheet.place("sky130_stdcells/dlygate4sd3_1.sym", 2400, 0, f"name=XPARKD {CELL}", {"A": "park", "X": "park_late"})
+    sheet.place("sky130_stdcells/nor2_2.sym", 2400, 100, f"name=XDRIVE {CELL}",
+                {"A": "park", "B": "park_late", "Y": "drive"})
+    sheet.place("sky130_stdcells/or2_2.sym", 2400, 200, f"name=XDRIVEB {CELL}",
+                {"A": "park", "B": "park_late", "X": "drive_b"})
+    sheet.place("sky130_stdcells/and2_2.sym", 2400, 300, f"name=XVCMON {CELL}",
+                {"A": "park", "B": "park_late", "X": "vcm_on"})
+    sheet.place("sky130_stdcells/nand2_2.sym", 2400, 400, f"name=XVCMOFF {CELL}",
+                {"A": "park", "B": "park_late", "Y": "vcm_off"})
+    sheet.text(2400, -80, "The drivers take over a delay cell after the VCM switches open, and let go a delay "
+                          "cell before they close")
+
+    # place level gates
+    for column, k in enumerate(BITS):
         x = 300 * column
-        sheet.place("sky130_stdcells/inv_1.sym", x, 0, f"name=XTRIMB{k} {CELL}",
-                    {"A": trim_net(k), "Y": f"trim_b{k}"})
-        sheet.place("sky130_stdcells/nor2_1.sym", x, 100, f"name=XREFIN{k} {CELL}",
-                    {"A": "park", "B": trim_net(k), "Y": f"ref{k}"})
-        sheet.place("sky130_stdcells/nor2_1.sym", x, 200, f"name=XGNDIN{k} {CELL}",
-                    {"A": "park", "B": f"trim_b{k}", "Y": f"gnd{k}"})
-        sheet.place("sky130_stdcells/nor4_1.sym", x, 300, f"name=XIDLE{k} {CELL}",
-                    {"A": f"ref{k}", "B": f"gnd{k}", "C": f"ref_active{k}", "D": f"gnd_gate{k}", "Y": f"idle{k}"})
-        sheet.place("sky130_stdcells/and2_1.sym", x, 400, f"name=XVCM{k} {CELL}",
-                    {"A": "park", "B": f"idle{k}", "X": f"vcm_on{k}"})
-        sheet.place("sky130_stdcells/inv_1.sym", x, 500, f"name=XVCMB{k} {CELL}",
-                    {"A": f"vcm_on{k}", "Y": f"vcm_off{k}"})
-        sheet.place("sky130_stdcells/nor2_1.sym", x, 600, f"name=XGNDOFF{k} {CELL}",
-                    {"A": f"gnd{k}", "B": f"gnd_gate{k}", "Y": f"gnd_off{k}"})
-        sheet.place("sky130_stdcells/nand3_1.sym", x, 700, f"name=XREF{k} {CELL}",
-                    {"A": f"ref{k}", "B": f"vcm_off{k}", "C": f"gnd_off{k}", "Y": f"ref_gate{k}"})
-        sheet.place("sky130_stdcells/inv_1.sym", x, 800, f"name=XREFA{k} {CELL}",
-                    {"A": f"ref_gate{k}", "Y": f"ref_active{k}"})
-        sheet.place("sky130_stdcells/and3_1.sym", x, 900, f"name=XGND{k} {CELL}",
-                    {"A": f"gnd{k}", "B": f"vcm_off{k}", "C": f"ref_gate{k}", "X": f"gnd_gate{k}"})
-    sheet.text(0, -80, "A driver turns on only after its VCM switch and the other driver are off, "
-                       "whatever the order of trim and park. The fixed unit's trim is tied low, so it goes to VREF")
+        sheet.place("sky130_stdcells/or2_1.sym", x, 100, f"name=XREF{k} {CELL}",
+                    {"A": f"trim{k}", "B": "drive_b", "X": f"ref_gate{k}"})
+        sheet.place("sky130_stdcells/and2_1.sym", x, 200, f"name=XGND{k} {CELL}",
+                    {"A": f"trim{k}", "B": "drive", "X": f"gnd_gate{k}"})
+    sheet.text(0, -80, "A bit of 1 takes its group to ground and a bit of 0 to VREF. The fixed unit goes to VREF "
+                       "on drive_b. The code moves only while park is high, so a group never swaps driver "
+                       "while driven, except at a reset of the logic")
 
     # place reset inverter
-    sheet.place("sky130_stdcells/inv_1.sym", 2400, 0, f"name=XRESETB {CELL}", {"A": "reset", "Y": "reset_b"})
+    sheet.place("sky130_stdcells/inv_1.sym", 2400, 500, f"name=XRESETB {CELL}", {"A": "reset", "Y": "reset_b"})
 
     # add estimated wire loads
-    wires = {"bridge": "5f", "replica": "5f", "reset": "5f", "reset_b": "5f", "park": "10f"}
+    wires = {"bridge": "5f", "replica": "5f", "reset": "5f", "reset_b": "5f", "park": "10f",
+             "park_late": "3f", "drive": "10f", "drive_b": "10f", "vcm_on": "15f", "vcm_off": "15f"}
     for k in GROUPS:
         wires[f"bot{k}"] = "2f"
-        for kind in ("ref_gate", "gnd_gate", "vcm_on", "vcm_off"):
-            wires[f"{kind}{k}"] = "3f"
+        if k != "f":
+            wires[f"ref_gate{k}"] = "3f"
+            wires[f"gnd_gate{k}"] = "3f"
     for column, (net, value) in enumerate(wires.items()):
         sheet.place("devices/capa.sym", 200 * column, 1200, f"name=CW{column} m=1 value={value}", {"p": net, "m": "vss"})
     sheet.text(0, 1120, "Wire estimates until the cell is drawn")

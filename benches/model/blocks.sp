@@ -93,6 +93,19 @@ foreach above 1.2e-3 12e-3 120e-3
   destroy all
 end
 
+* take the trim's step from its two end codes
+echo "progress: trim"
+source trim.cir
+foreach code 0 63
+  alterparam code = $code
+  reset
+  tran 0.05n 40n 0 0.5n
+  let difference = v(top_n) - v(top_p)
+  meas tran shift find difference at=39.5n
+  echo "trim_shift $code $&shift"
+  destroy all
+end
+
 * track a tone near Nyquist on both arrays
 echo "progress: sampler"
 source sampler.cir

@@ -37,6 +37,9 @@ Xcdac_n top_n bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd
 * load the top plates with the comparator in reset and the top-level wires
 Vclock clock 0 0
 Xcomparator top_n top_p clock outp outn vdd 0 sar_comparator
+
+* load them with the trim as it stands after the hold, at code 32
+Xtrim top_p top_n vdd 0 0 0 0 0 0 0 vref vcm vdd 0 sar_offset_trim
 Cwire_p top_p 0 20f
 Cwire_n top_n 0 20f
 

@@ -25,6 +25,8 @@ Vsample sample_source 0 pwl(0 {vdd} 10n {vdd} 10.5n 0)
 Rsample sample_source sample_in 50
 Xsample sample_in 0 0 vdd vdd sample_top sky130_fd_sc_hd__buf_2
 Xsample_b sample_top 0 0 vdd vdd sample_top_b sky130_fd_sc_hd__inv_1
+Xpark_a sample_top 0 0 vdd vdd park_mid sky130_fd_sc_hd__dlygate4sd3_1
+Xpark_b park_mid 0 0 vdd vdd park sky130_fd_sc_hd__dlygate4sd3_1
 
 * load the inputs with both arrays, array N on inp and array P on inn
 * The arrays hold their plates at VCM with static gates, because the
@@ -43,6 +45,12 @@ Xcdac_p inn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd
 + vdd 0 sample_top sample_top_b vref vcm_p vdd 0 sar_cdac
 Cwire_p inn 0 20f
 Cwire_n inp 0 20f
+Rleak_p inn vcm_trim 1t
+Rleak_n inp vcm_trim 1t
+
+* trim at its middle code, moving at the hold
+Xtrim inn inp vdd 0 0 0 0 0 sample_top park vref vcm_trim vdd 0 sar_offset_trim
+Vcommon vcm_trim 0 {vcm}
 
 * clock one decision
 Vclock clock_source 0 pwl(0 0 13n 0 13.5n {vdd})

@@ -46,7 +46,7 @@ xadc vin_p vin_n vcm_in vref clk_in clk
 + gnd_p8 gnd_p7 gnd_p6 gnd_p5 gnd_p4 gnd_p3 gnd_p2 gnd_p1 gnd_p0
 + ref_n8 ref_n7 ref_n6 ref_n5 ref_n4 ref_n3 ref_n2 ref_n1 ref_n0
 + gnd_n8 gnd_n7 gnd_n6 gnd_n5 gnd_n4 gnd_n3 gnd_n2 gnd_n1 gnd_n0
-+ ready decision vdd 0 sar_adc
++ trim5 trim4 trim3 trim2 trim1 trim0 ready decision vdd 0 sar_adc
 xlogic clk rst_n enable calibrate ready decision
 + sample boost hold cmp_clk
 + ref_p8 ref_p7 ref_p6 ref_p5 ref_p4 ref_p3 ref_p2 ref_p1 ref_p0

@@ -53,6 +53,9 @@ Xcdac_n top_n bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnd
 + hold sample_top vref vcm vdd 0 sar_dac
 Cwire_p top_p 0 20f
 Cwire_n top_n 0 20f
+Rleak_p top_p vcm 1t
+Rleak_n top_n vcm 1t
+Xtrim top_p top_n vdd 0 0 0 0 0 0 0 vref vcm vdd 0 sar_offset_trim
 
 .save v(top_p) v(top_n)
 

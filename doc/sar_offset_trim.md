@@ -21,7 +21,7 @@ The schematic `xschem/sar_offset_trim.sch` is written by `xschem/make_sar_offset
 | vcm | supply | 0.6 V common mode |
 | vdd, vss | supply | 1.62 V to 1.98 V, and ground |
 
-The trim code should change only while park is high. A change while park is low (a reset of the logic during a hold) is safe, but it moves topp.
+The trim code should change only while park is high, and the logic changes it only then. A change while park is low (a reset of the logic during a hold) moves topp, and the group whose bit changes has both drivers on for about a gate delay.
 
 ## Devices
 
@@ -37,9 +37,9 @@ Every length is 0.15 um and every finger is at most 2 um wide. The groups are li
 | VCM nfet and pfet | 2, 2, then 1 um | As in the arrays, the nfet alone conducts at ss_cold and no switch is narrower than 1 um |
 | Reset gate, bridge and replica | 2 um nfet and pfet | About 3 ns on the 0.9 pF bridge at ss_cold |
 
-Each group's gates come from kit cells in the arrays' break-before-make pattern, with one addition. A driver turns on only after its VCM switch is off, the VCM switch only after both drivers are off, and each driver only after the other one is off (the ground nfet waits for the pfet's gate to rise, and the pfet waits for a NOR of the ground request and the nfet's gate). So the VREF and ground drivers never conduct together, whatever the order of trim and park changes. The fixed unit uses the same gates with its trim input tied to vss. The inverted reset phase is made inside the cell.
+The groups share one break-before-make pair made from park and a copy of park delayed by a dlygate4sd3_1. drive rises a delay cell after park falls, when every VCM switch is already off, and falls as soon as park rises, a delay cell before the VCM switches close. Each group's VREF pfet takes an or2 of its bit and drive_b, and its ground nfet an and2 of its bit and drive. The fixed unit's pfet takes drive_b directly, and its ground nfet stays off. The inverted reset phase is made inside the cell. A first cut with each group's own break-before-make gates and a lock between its drivers, 71 kit cells in all, made every bench that holds the trim slow (note 'Trim gates slowed every bench that holds the trim').
 
-The cell has 324 transistors: 28 driver devices, 4 reset devices and 71 kit cells.
+The cell has 17 kit cells, 28 driver devices and 4 reset devices.
 
 ## Testbench
 

@@ -16,4 +16,4 @@ The OR gate and the output buffer that the flow put after it (a clkdlybuf4s15_1)
 
 ## Fix
 
-Not made. Driving hold from the conversion's sample register through an inverter, so that both leave the same register, did not reduce the skew and cost the decision path its setup slack, so it was dropped. The skew is to be checked in the top level with the logic's gate netlist at ff_hot, and if the gap falls below 0.3 ns the top level can add delay to the VCM phase or the flow can be given a bound on the sample output.
+The top level's phase cells (spice/sar_phases.spice) now make the order independent of that skew. The input switches are gated by hold_late, which rises two delay cells after hold, so at a conversion's hold they still open on sample_mid, one delay cell after the top plates. The VCM switches close on an and3 of three delayed copies of hold, three delay cells after hold rises, so they stay about two delay cells behind the input switches even with hold 0.1 ns ahead of sample. They still open one delay cell after hold falls, ahead of the input switches, which close on sample_late. Driving hold from the conversion's sample register through an inverter, so that both leave the same register, did not reduce the skew and cost the decision path its setup slack, so it was dropped.
