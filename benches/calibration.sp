@@ -45,9 +45,11 @@ rlevel_p level_p vcm_p 50
 * clock the logic
 * The logic's power-up count runs on 60 cycles of a 250 MHz clock, so the
 * search starts on an idle converter 300 ns into the run. The converter's
-* own clock follows from 250 ns.
-vclock_fast clock_fast 0 pulse(0 {vdd} 0 0.2n 0.2n 1.8n 4n 60)
-vclock clock_source clock_fast pulse(0 {vdd} 250n 0.5n 0.5n 15.125n 31.25n)
+* own clock follows from 250 ns. Bisection and sweep runs hold the logic in
+* reset with no clock, because the clock buffer's supply current moved a
+* sample's threshold by 3 mV.
+vclock_fast clock_fast 0 pulse(0 {searching*vdd} 0 0.2n 0.2n 1.8n 4n 60)
+vclock clock_source clock_fast pulse(0 {searching*vdd} 250n 0.5n 0.5n 15.125n 31.25n)
 rclock clock_source clock_in 50
 xclock clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
@@ -76,13 +78,16 @@ xlogic clk rst_n enable calibrate ready decision
 * take over in a bisection or sweep run
 * Kit gates pass either the logic's sample, comparator clock and trim or the
 * bench's own, so every run drives the same cells through the same buffers.
-* The bench's comparison tracks until 2 ns, holds, and decides half a clock
-* period after the hold, as in a search. A sweep holds each code for 24 ns of
-* a 40 ns period, with the code changing 5 ns before each hold, while the
-* units are parked.
-vbench_sample bench_sample_source 0 pulse({bisecting*vdd} 0 2n 0.1n 0.1n 24n 40n)
+* A bisection run makes two comparisons at the search's pace, each holding
+* from 2 ns into its 62.5 ns period and deciding half a clock period later,
+* and reads the second, because the first after the operating point sat
+* 0.4 mV away in a sample. A sweep holds each code for 24 ns of a 40 ns
+* period, with the code changing 5 ns before each hold, while the units are
+* parked.
+.param bench_period={sweeping > 0.5 ? 40n : 62.5n} bench_hold={sweeping > 0.5 ? 24n : 31.25n}
+vbench_sample bench_sample_source 0 pulse({bisecting*vdd} 0 2n 0.1n 0.1n {bench_hold} {bench_period})
 rbench_sample bench_sample_source bench_sample 50
-vbench_clock bench_clock_source 0 pwl(0 0 17.6n 0 18.1n {bisecting*(1-sweeping)*vdd})
+vbench_clock bench_clock_source 0 pulse(0 {bisecting*(1-sweeping)*vdd} 17.6n 0.5n 0.5n 15n 62.5n)
 rbench_clock bench_clock_source bench_clock 50
 vselect select 0 {bisecting*vdd}
 vcode5 code5_static 0 {vdd}
@@ -152,12 +157,6 @@ xready_or outp outn 0 0 vdd vdd either sky130_fd_sc_hd__or2_1
 xready_delay1 either 0 0 vdd vdd ready_mid sky130_fd_sc_hd__dlygate4sd3_1
 xready_delay2 ready_mid 0 0 vdd vdd ready_late sky130_fd_sc_hd__dlygate4sd3_1
 xready_delay3 ready_late 0 0 vdd vdd ready sky130_fd_sc_hd__dlygate4sd3_1
-
-* keep the analog step control
-* XSPICE lowers trtol from 7 to 1 whenever an A device is present. The logic
-* only sets levels here, and the analog default cut the search run's CPU time
-* by a third at ss_cold.
-.option xtrtol=7
 
 * solve with Sparse
 * KLU's Newton iterations stall here around the floating top plates and the
@@ -268,9 +267,9 @@ foreach case $cases
       let middle = (low + high)/2
       let level = middle + $shifts[$case]
       alter vbisect_input dc = $&level
-      tran 0.05n 24n 0 0.25n
-      meas tran out_p find v(outp) at=23.9n
-      meas tran out_n find v(outn) at=23.9n
+      tran 0.05n 87n 0 0.25n
+      meas tran out_p find v(outp) at=86.4n
+      meas tran out_n find v(outn) at=86.4n
       meas tran run_temperature find v(temperature) at=1n
       set run_temperature = "$&run_temperature"
       set verdict = 0
@@ -303,9 +302,9 @@ foreach case $cases
   * temperature took effect.
   let level = (low + high)/2 + $shifts[$case] + 5e-3
   alter vbisect_input dc = $&level
-  tran 0.05n 24n 0 0.25n
-  meas tran clock_at when v(comparator_clock)=$&half rise=1
-  meas tran decided_at when v(either)=$&half rise=1
+  tran 0.05n 87n 0 0.25n
+  meas tran clock_at when v(comparator_clock)=$&half rise=2
+  meas tran decided_at when v(either)=$&half rise=2
   let decision_ns = 1e9*(decided_at - clock_at)
   set decision_ns = "$&decision_ns"
   destroy all

@@ -21,8 +21,10 @@ vlevel_p level_p_source 0 pwl(0 '{vcm}+vstep/2' 45n '{vcm}+vstep/2' 46n '{vcm}-v
 rlevel_p level_p_source vcm_p 50
 
 * Sample the top plates, then float them for each measured decision
-vsample sample_source 0 pwl(0 {vdd} 20n {vdd} 20.5n 0 42n 0 42.5n {vdd} 70n {vdd} 70.5n 0
-+ 92n 0 92.5n {vdd} 120n {vdd} 120.5n 0)
+* Each hold starts 16 ns before its clock edge, the half clock period of a
+* search, so the offset trim has settled when the comparator decides.
+vsample sample_source 0 pwl(0 {vdd} 9n {vdd} 9.5n 0 42n 0 42.5n {vdd} 59n {vdd} 59.5n 0
++ 92n 0 92.5n {vdd} 109n {vdd} 109.5n 0)
 rsample sample_source sample_in 50
 xsample sample_in 0 0 vdd vdd sample_top sky130_fd_sc_hd__buf_2
 
@@ -37,8 +39,8 @@ vcommon vcm_trim 0 {vcm}
 xpark_a sample_top 0 0 vdd vdd park_mid sky130_fd_sc_hd__dlygate4sd3_1
 xpark_b park_mid 0 0 vdd vdd park sky130_fd_sc_hd__dlygate4sd3_1
 xtrim inn inp vdd 0 0 0 0 0 sample_top park vref vcm_trim vdd 0 sar_offset_trim
-rleak_p inn vcm_trim 1t
-rleak_n inp vcm_trim 1t
+rleak_p inn vcm_p 1t
+rleak_n inp vcm_n 1t
 
 * Clock the comparator, a warm-up pulse and then one pulse per measured decision
 vclk clk_source 0 pwl(0 0 3n 0 3.5n {vdd} 13n {vdd} 13.5n 0 25n 0 25.5n {vdd} 35n {vdd} 35.5n 0

@@ -23,11 +23,6 @@ rinput_n input_n vin_n 100
 
 .csparam half={vdd/2}
 
-* keep the analog step control
-* XSPICE lowers trtol from 7 to 1 whenever an A device is present, which
-* made the run with the calibration more than twice as long.
-.option xtrtol=7
-
 * solve with KLU
 .option klu
 

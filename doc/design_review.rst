@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Twelve findings (R1 to R12) came from that review, two more cases (S1, S2) from a second reading of the plan, R13 to R24 from a review of the first whole converter, and R25 to R30 from a review of the landed model and logic. Each row gives the failing case, its severity, the fix, the test or run that covers it, and its result so far.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Twelve findings (R1 to R12) came from that review, two more cases (S1, S2) from a second reading of the plan, R13 to R24 from a review of the first whole converter, R25 to R30 from a review of the landed model and logic, and R31 to R35 from a review of the calibration landing. Each row gives the failing case, its severity, the fix, the test or run that covers it, and its result so far.
 
 Results come from the last CI run of 2026-12-25 on a clean clone (README, Run times), in which every converter bench and every model block run simulates the extracted CDAC and the schematics of the other blocks, unless the row names another run.
 
@@ -256,6 +256,52 @@ These findings came from reading the landed converter's netlists, notes, benches
      - gate_stress binds at tt and ss_cold, and gate_stress_ff_hot at ff_hot alone carries three recorded attempts as out of reach.
      - gate_stress and gate_stress_ff_hot in CI.
      - Built. gate_stress holds at tt and ss_cold (R26). gate_stress_ff_hot gives 2.071 V at ff_hot (comparator, clock-edge overshoot; bootstrap 2.039 V, CDAC drivers 2.047 V) and stands in the pending list with its attempts.
+
+Findings of the review of the calibration landing
+-------------------------------------------------
+
+These findings came from reading the calibration logic, its bench, the model's trim term, the top level and the comparator's notes of the landed project with the plan, before the trim was built, and from a clean-clone CI run of that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 20 17
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R31
+     - The search compared with sample high and hold low, so the input switches tracked the live input and the comparator saw about τ_top·d(vin_p − vin_n)/dt, some 15 mV for a full-scale 1 MHz tone.
+     - High
+     - Each comparison of the search is the first decision of a zero-input conversion: hold stays high, so the phase cells keep the input switches open and the bottom plates on VCM, the top plates track for one cycle and float for half a cycle before the comparator's clock, and the trim moves with the top plates open (logic guide, phase cells in spice/sar_phases.spice).
+     - offset bench, calibrated_code (8 samples at tt, a full-scale 1 MHz tone during the search); logic_bench's check that no input switch closes in a search; the calibration bench checks sample_switch and boost over each search.
+     - @R31@
+   * - R32
+     - A trim on the comparator's integration nodes follows absolute temperature, and six bits could not hold ±12 mV with a 0.6 mV step over the corners.
+     - High
+     - The trim moves to the top plates in the charge domain: a bridged binary array of the arrays' own MIM unit on topp with a replica load on topn (guide 'Offset trim'). Range and step are a MIM ratio times VREF. The comparator keeps no trim.
+     - calibration bench: trim_range, trim_step and calibrated_offset_drift at every corner; offset_trim bench: trim_settling at ss_cold.
+     - @R32@
+   * - R33
+     - The calibration bench would have taken about 1356 transients, and the offset bench's calibration about 19 more minutes, taking CI past 200 CPU minutes.
+     - Medium
+     - The search starts on an idle converter after the logic's power-up count has run on a fast clock, the 64 codes' shifts are read from the top plates in one transient, and bisection runs only for residuals, first within 3 mV. Both decks keep trtol at 7 with XSPICE present, and the calibration bench solves with Sparse 1.3 (note 'KLU stalls on the floating top plates with the trim').
+     - CI CPU and wall time in the README.
+     - @R33@
+   * - R34
+     - The search's noise was judged nowhere, while the noise budget carries about one trim step.
+     - Medium
+     - model_linearity runs a search on the model with the comparator's noise, the sample's offset and the corner's trim step, and prints the residual.
+     - calibrated_offset_model, every corner, 10 samples.
+     - @R34@
+   * - R35
+     - A search that ends at code 0 or 63 is silent.
+     - Low
+     - trim[5:0] are read back on the macro's pins, and the datasheet says that an end code means the offset may lie beyond the range.
+     - logic_bench's cases of offsets beyond the range check the end codes on the trim outputs.
+     - Built. The logic bench's searches with +14 mV and -14 mV end at 63 and 0 on the trim outputs (``python3 tests/logic/run_logic.py``, 0 failures).
 
 Observations outside the rows
 -----------------------------

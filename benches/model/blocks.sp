@@ -61,9 +61,9 @@ repeat 10
   set middle = "$&middle"
   alterparam level = $middle
   reset
-  tran 0.05n 20n 0 0.2n
-  meas tran out_p find v(outp) at=19.9n
-  meas tran out_n find v(outn) at=19.9n
+  tran 0.05n 33n 0 0.2n
+  meas tran out_p find v(outp) at=32.9n
+  meas tran out_n find v(outn) at=32.9n
   if out_p > out_n
     set high = $middle
   else
@@ -81,7 +81,7 @@ foreach above 1.2e-3 12e-3 120e-3
   let level = $offset + $above
   alterparam level = $&level
   reset
-  tran 0.05n 20n 0 0.2n
+  tran 0.05n 33n 0 0.2n
   meas tran clock_at when v(clock)=@HALF@ rise=1
   meas tran decision_at when v(outp)=@HALF@ rise=1
   meas tran ready_at when v(ready)=@HALF@ rise=1

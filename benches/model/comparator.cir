@@ -45,15 +45,17 @@ Xcdac_p inn bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpd
 + vdd 0 sample_top sample_top_b vref vcm_p vdd 0 sar_cdac
 Cwire_p inn 0 20f
 Cwire_n inp 0 20f
-Rleak_p inn vcm_trim 1t
-Rleak_n inp vcm_trim 1t
+Rleak_p inn vcm_p 1t
+Rleak_n inp vcm_n 1t
 
 * trim at its middle code, moving at the hold
 Xtrim inn inp vdd 0 0 0 0 0 sample_top park vref vcm_trim vdd 0 sar_offset_trim
 Vcommon vcm_trim 0 {vcm}
 
 * clock one decision
-Vclock clock_source 0 pwl(0 0 13n 0 13.5n {vdd})
+* The clock comes 16 ns after the hold, the half clock period of a search,
+* so the offset trim has settled.
+Vclock clock_source 0 pwl(0 0 26n 0 26.5n {vdd})
 Rclock clock_source clock_in 50
 Xclock clock_in 0 0 vdd vdd clock sky130_fd_sc_hd__clkbuf_2
 

@@ -8,7 +8,8 @@ This IP is a 10-bit, 2 MS/s differential successive-approximation ADC on SKY130 
  vin_n ─[sar_bootstrap]─ bot_n* ─[sar_cdac N]─ top_n ─┘                  outp ─ decision
  vcm_in ─[sar_vcm_buffer]─ vcm (VCM switches and top-plate switches of both arrays)
  clk ─[kit clock buffer]─[sar_logic]─ sample, boost, hold, cmp_clk, ref/gnd controls ─[kit buffers]─ arrays
-                              └─ data[9:0], valid
+ calibrate ──────────────────┘  └─ data[9:0], valid, calibrated
+                                └─ trim[5:0] ─[sar_offset_trim on top_p and top_n]
 ```
 
 ## Ports
@@ -20,9 +21,10 @@ This IP is a 10-bit, 2 MS/s differential successive-approximation ADC on SKY130 
 | vcm_in | input | 0.6 V common mode, buffered inside |
 | clk | input | 32 MHz clock, 16 cycles per conversion |
 | rst_n, enable | input | Low holds the idle state (plates at VCM, comparator in reset) |
-| calibrate | input | High at reset release, or rising while idle, starts a search of the comparator's offset trim |
+| calibrate | input | High at reset release, or rising while idle, starts a search of the offset trim on the top plates |
 | data[9:0], valid | output | Result, loaded in state 15 while valid is high |
 | calibrated | output | High once a trim search has ended |
+| trim[5:0] | output | Trim code in use, read back from the logic; 0 or 63 after a search means the offset may lie beyond the trim's range |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 The converter tracks in states 0 to 3 and holds in state 4, when the top plates open first, then the input switches, then the bottom plates move to VCM. The comparator decides D9 in state 5 with no switching, and each decision D(k+1) then moves capacitor k. D0 moves nothing. In state 15 the result is loaded and every bottom plate is parked at VCM. The boosted gate of the input switches is applied one cycle after tracking starts, so the plates have moved close to the input before the gate rises above vdd. At the track start the order of the hold reverses: the top plates close first while every bottom plate still sits at VCM, the VCM switches open one delay cell later and the input switches close after a second one.

@@ -10,7 +10,8 @@ The sar_adc is a 10-bit, 2 MS/s differential successive-approximation ADC for SK
  vin_n ─[sar_bootstrap]─ bot_n* ─[sar_cdac N, drawn]─ top_n ─┘                  outp ─ decision
  vcm_in ─[sar_vcm_buffer]─ vcm (VCM switches and top-plate switches of both arrays)
  clk ─[kit clock buffer]─[sar_logic]─ sample, boost, hold, cmp_clk, ref/gnd controls ─[kit buffers]─ arrays
-                              └─ data[9:0], valid
+ calibrate ──────────────────┘  └─ data[9:0], valid, calibrated
+                                └─ trim[5:0] ─[sar_offset_trim on top_p and top_n]
 ```
 
 | Block | Contents | Guide |
@@ -19,8 +20,9 @@ The sar_adc is a 10-bit, 2 MS/s differential successive-approximation ADC for SK
 | sar_cdac | 512 cap_mim_m3_1 units of 2 µm x 2 µm in a common-centroid array with a dummy ring, nine three-way drivers, the dummy's VCM switch and the top-plate switch | Binary CDAC array |
 | sar_cdac_control | Break-before-make gates of the drivers (kit cells) | Binary CDAC array |
 | sar_comparator | Double-tail dynamic comparator with a pfet_01v8_lvt pair in its own n-well | Double-tail comparator |
+| sar_offset_trim | Bridged binary array of the arrays' own MIM unit on top_p, with a replica load on top_n, that shifts the comparator's threshold by trim[5:0] in the charge domain | Offset trim |
 | sar_vcm_buffer | Flipped voltage follower with a level shift, standing current and 90 pF of decoupling | Flipped-voltage-follower VCM buffer |
-| sar_logic | 16-state conversion control with a fallback for a missing decision | SAR conversion logic |
+| sar_logic | 16-state conversion control with a fallback for a missing decision, and the offset search | SAR conversion logic |
 
 ## Pins
 
@@ -36,6 +38,7 @@ The sar_adc is a 10-bit, 2 MS/s differential successive-approximation ADC for SK
 | data[9:0] | output | Result, offset binary, loaded at the start of state 15 |
 | valid | output | High for state 15 of each conversion |
 | calibrated | output | High once a trim search has ended, low during a search and after reset |
+| trim[5:0] | output | The trim code in use, read back from the logic, 32 after reset |
 | vdd, vss | supply | 1.62 V to 1.98 V |
 
 A code of 512 is a zero differential input, and one code is 2.34 mV (2.4 V / 1024). The input is vin_p − vin_n.
@@ -62,17 +65,24 @@ Each conversion takes 16 clock cycles. The arrays track in states 0 to 3 and sam
 
 ## Offset calibration
 
-The logic can trim the comparator's offset in the foreground. With calibrate high when rst_n rises, the logic makes its first comparison at the 49th rising edge of clk after the release, more than 1500 ns later, so that with rst_n released 540 ns after the supply ramp starts no comparison comes before the VCM buffer has settled (2000 ns, the vcm_startup limit). It tracks with the top plates on VCM from two cycles before that comparison and searches the six trim bits by successive approximation, most significant bit first, each from the majority of three comparisons (18 comparisons). calibrated rises at the 67th rising edge of clk after the release, and the first conversion tracks from the 68th. A rising calibrate while the converter is idle runs the search again without the wait, in 21 cycles. With calibrate low at reset release the trim sits at its middle code (32) and calibrated stays low, and the conversions start as described above. These sequences come from the logic testbench on the RTL (guide 'SAR conversion logic').
+The converter trims its zero-input offset in the foreground. The trim (sar_offset_trim) is a bridge of the arrays' own MIM unit on top_p. While the arrays track, its six binary groups sit on VCM, and after the top plates open each group moves to ground for a bit of 1 or to VREF for a bit of 0, so top_p falls by one step for each code above 32. A replica on top_n gives both plates the same load. The step and the range are MIM ratios times VREF, so they hold over process and temperature, and a code found at one temperature still serves at the other end of the junction range.
 
-The comparator's trim is not built yet, so in this version the search runs but moves nothing, and the residual offset is the untrimmed one (offset_sigma). No trim tried on the comparator's first stage holds its step inside the window that a range of ±12 mV and a step of at most 0.6 mV leave with six bits at every corner (notes 'Comparator trim step spreads over the corners' and 'Comparator trim from paired gate capacitors and from an auxiliary pair'). The calibration's rows stand in `signoff/pending` until it is.
+Each comparison of the search is the first decision of a zero-input conversion made inside the converter. hold stays high, so the input switches stay open and every bottom plate sits on VCM. The top plates track for one clock cycle, float for half a cycle while the trim moves, and then the comparator decides. The logic searches the six bits from the most significant down, each from the majority of three comparisons, two clock cycles a comparison. A tone on the input during the search does not reach the comparator.
 
-| Calibration figure | Limit | Status |
-|---|---|---|
-| Residual offset after the search, 8 samples at tt (calibrated_offset) | at most 1.17 mV | not measured, no trim |
-| Residual after searches with 8 mV in series each way (calibrated_offset_shifted) | at most 1.17 mV | not measured, no trim |
-| Trim range, smaller end (trim_range) | at least 12 mV | not measured, no trim |
-| Largest trim step (trim_step) | at most 0.6 mV | not measured, no trim |
-| Zero-input code after a calibration, 8 samples at tt (calibrated_code) | within 1 LSB of 512 | not measured, no trim |
+| Sequence | Search starts | First comparison | calibrated rises | First conversion tracks |
+|---|---|---|---|---|
+| calibrate high when rst_n rises | 47th rising edge of clk after the release | 49th edge, more than 1500 ns after the release | 85th edge | 86th edge |
+| calibrate rising while idle | 3rd rising edge after the rise | 5th edge | 41st edge (1281 ns) | next edge with enable high |
+
+With rst_n released 540 ns after the supply ramp starts, the first comparison comes after the VCM buffer has settled (2000 ns, the vcm_startup limit). With calibrate low at reset release the trim sits at its middle code (32), calibrated stays low, and the conversions start at once. rst_n returns the trim to 32. These sequences come from the logic testbench on the RTL (guide 'SAR conversion logic').
+
+trim[5:0] are read back on the macro's pins. A search that ends at code 0 or 63 means that the offset may lie beyond the trim's range, so the residual can be larger than half an LSB.
+
+| Calibration figure (row) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+@TABLE@
+
+@NOTE@
 
 ## Performance
 

@@ -4,7 +4,7 @@ The model (rtl/sar_adc_model.sv) is the analog part of the converter written as 
 
 ## Equations
 
-The bottom plates of each array track the input through the bootstrapped switches. A first-order lag whose time constant depends on the input level gives the sampled voltage at the falling edge of sample:
+The bottom plates of each array track the input through the bootstrapped switches while hold is low. During an offset search hold stays high, the input switches stay open, and the bottom plates sample VCM. A first-order lag whose time constant depends on the input level gives the sampled voltage at the falling edge of sample:
 
 v_s = v_in − (τ0 + τ1·x + τ2·x²)·dv_in/dt, with x = v_in − VCM
 
@@ -16,7 +16,9 @@ v_top = VCM + Σ C_k·(v_k − v_s)/C_total − Σ r_k·exp(−(t − t_k)/τ_k)
 
 where r_k is the part of plate k's last moves that has not settled. Each move adds s_k·C_k·ΔV/C_total to r_k, after decaying what was left. The share s_k and the time constant τ_k are fitted to the tail of the step from 10 ns after the edge, where the next decision falls, so the first nanoseconds after a move are not modelled.
 
-The comparator compares topn − topp at the rising edge of cmp_clk, less its offset, plus the trim's shift trim_step·(trim − 32) and Gaussian noise drawn from a seeded generator. While the arrays track, both top plates sit at VCM, so a calibration search compares the offset, the trim and the noise alone. It decides after
+The offset trim's units on topp move at the hold, so while the plates float topp carries one more term, −trim_step·(trim − 32). trim_step is the shift of topn − topp per code, and it follows the code while the plates float, as the trim's drivers do.
+
+The comparator compares topn − topp at the rising edge of cmp_clk, less its offset, plus Gaussian noise drawn from a seeded generator. During a search the arrays sample VCM, so each comparison sees the offset, the trim and the noise alone. It decides after
 
 t_d = t_1mV + τ_r·ln(1 mV/|v|), at least the delay at 120 mV,
 
@@ -24,14 +26,15 @@ and ready follows the decision by the delay of the OR and the three delay cells.
 
 ## Parameters
 
-The model reads one `name value` line for each parameter from the file given by `+parameters=FILE` and stops on a missing or unknown name. Times are in ns, capacitances in fF, voltages in V. trim_step (V per trim code at the comparator input) alone may be left out, because the records of the sign-off keep calibrate low and the trim at its middle code. The model stops as soon as the trim leaves code 32 without it. The logic testbench gives it from its own parameter file.
+The model reads one `name value` line for each parameter from the file given by `+parameters=FILE` and stops on a missing or unknown name. Times are in ns, capacitances in fF, voltages in V. trim_step (V per trim code at the comparator input) alone may be left out by a record that keeps the trim at its middle code, and the model stops as soon as the trim leaves code 32 without it. The model benches always give it, and the logic testbench gives it from its own parameter file.
 
 | Parameter | Meaning | Block run (benches/model) |
 |---|---|---|
 | vref, vcm | Reference levels | Corner's parameters |
 | cap_p0 to cap_p9, cap_n0 to cap_n9 | Capacitors 0 to 8 and the dummy of each array | cdac.cir: .ac at 1 MHz of the extracted sar_cdac, both instances with their own mismatch, each bottom plate in turn with the top plate held |
-| parasitic_p, parasitic_n | Top plate's capacitance less the ten capacitors | cdac.cir: .ac into the top plate, with the comparator in reset and the top-level wire |
-| offset | Comparator input at which the decision changes | comparator.cir: ten steps of bisection with alterparam over ±20 mV, both arrays as load |
+| parasitic_p, parasitic_n | Top plate's capacitance less the ten capacitors | cdac.cir: .ac into the top plate, with the comparator in reset, the top-level wire and the trim at code 32 as after a hold |
+| offset | Comparator input at which the decision changes | comparator.cir: ten steps of bisection with alterparam over ±20 mV, both arrays and the trim at code 32 as load |
+| trim_step | Shift of topn − topp per trim code | trim.cir: the trim with both arrays, the comparator and the wires, held at codes 0 and 63, the difference of the two shifts over 63 |
 | noise | Comparator noise, rms at the input, an estimate | noise.cir: .noise of the comparator with its first stage held at the second stage's threshold |
 | delay_1mv, regen_tau, delay_min | Decision delay against input | comparator.cir: transient at 1.2, 12 and 120 mV above the offset |
 | ready_lag | Decision to ready | the same three transients |
@@ -54,7 +57,7 @@ which is S_in/(2T) for white noise. The copy draws its own mismatch, so the nois
 |---|---|---|
 | model_dc | The transistor converter (benches/model/converter.cir, supplies standing from the start and every bias from the operating point) and the model without noise, on the eight DC inputs of convert_dc | transistor and model codes, code_difference_lsb, vcm_error_mv (VCM at the sampling instant of each compared conversion against its operating point, worst of eight) |
 | model_spectrum | 4096 conversions of a coherent tone (2039 cycles) at -0.5 dBFS | sndr_db, sfdr_db, thd_db, enob, offset_mv, lowest_code, highest_code |
-| model_linearity | A ramp from -1.23 V to +1.23 V over 8192 conversions, run with noise and again without | dnl_lsb, inl_lsb, noiseless_dnl_lsb, missing_codes (from the pass without noise) |
+| model_linearity | A ramp from -1.23 V to +1.23 V over 8192 conversions, run with noise and again without, then an offset search with calibrate high at reset and the comparator's noise on | dnl_lsb, inl_lsb, noiseless_dnl_lsb, missing_codes (from the pass without noise), calibrated_code, calibrated_offset_mv (the sample's offset less trim_step·(code − 32), referred to the input) |
 
 Each bench also prints the block figures: the comparator's offset and noise (both referred to the converter's input through the top plates' attenuation, about 0.96), its integration time and delay at 1 mV, each sampler's HD2 and HD3 from a Fourier fit of the tracked tone, and the largest settling residue 27 ns after a move. The model is run without comparator noise in model_dc, because ngspice devices are silent in a transient. ENOB is referred to full scale, (SNDR − 1.76 dB − the tone's level in dBFS)/6.02.
 

@@ -10,4 +10,4 @@ While sample is low the top plates float, and so does the trim's bridge while re
 
 - The top level and every bench that builds its own top plates give each plate 1 TOhm to vcm. That stands for about 1 pA of junction leakage at 0.6 V and moves a plate by far less than a microvolt in a conversion. On a copy of the bench's first 100 ns it brought the iterations from 31406 to 1280.
 - With the final trim the leak alone was not enough in the calibration bench, which now solves with Sparse 1.3.
-- Leaks to the arrays' own shifted VCM levels did not help, because those come from behaviour sources. The leaks go to the common vcm.
+- In the calibration bench the arrays' shifted VCM levels come from behaviour sources, and leaks to them did not help, so its leaks go to the common vcm. The comparator benches leak each plate to its own array's VCM source. With both leaks to a third 0.6 V source the comparator bench's +1.2 mV decision at ss_cold went the wrong way in the first CI run, which a leak of a few femtoamperes cannot do, so the solution on the floating plates is not to be trusted to a millivolt when the matrix is this badly conditioned.
