@@ -277,25 +277,25 @@ These findings came from reading the calibration logic, its bench, the model's t
      - High
      - Each comparison of the search is the first decision of a zero-input conversion: hold stays high, so the phase cells keep the input switches open and the bottom plates on VCM, the top plates track for one cycle and float for half a cycle before the comparator's clock, and the trim moves with the top plates open (logic guide, phase cells in spice/sar_phases.spice).
      - offset bench, calibrated_code (8 samples at tt, a full-scale 1 MHz tone during the search); logic_bench's check that no input switch closes in a search; the calibration bench checks sample_switch and boost over each search.
-     - @R31@
+     - Built. In the CI run every one of the offset bench's 8 samples at tt converts the zero input to 511 after a calibration with the tone on (calibrated_code 1 LSB, met), with untrimmed codes from 508 to 513. The logic bench passes its checks that hold stays high and boost low through every search (0 failures), and no calibration run saw sample_switch or boost rise during a search.
    * - R32
      - A trim on the comparator's integration nodes follows absolute temperature, and six bits could not hold ±12 mV with a 0.6 mV step over the corners.
      - High
      - The trim moves to the top plates in the charge domain: a bridged binary array of the arrays' own MIM unit on topp with a replica load on topn (guide 'Offset trim'). Range and step are a MIM ratio times VREF. The comparator keeps no trim.
      - calibration bench: trim_range, trim_step and calibrated_offset_drift at every corner; offset_trim bench: trim_settling at ss_cold.
-     - @R32@
+     - Built. trim_range 15.86 mV, 16.01 mV and 15.57 mV and trim_step 0.512 mV, 0.529 mV and 0.503 mV at tt, ss_cold and ff_hot, referred to the input; the held code leaves 0.428 mV at 125 C (tt), 0.146 mV at 125 C (ss_cold) and 0.205 mV at -40 C (ff_hot); trim_settling 0.0024 mV at ss_cold. All met in the CI run.
    * - R33
      - The calibration bench would have taken about 1356 transients, and the offset bench's calibration about 19 more minutes, taking CI past 200 CPU minutes.
      - Medium
      - The search starts on an idle converter after the logic's power-up count has run on a fast clock, the 64 codes' shifts are read from the top plates in one transient, and bisection runs only for residuals, first within 3 mV. Both decks keep trtol at 7 with XSPICE present, and the calibration bench solves with Sparse 1.3 (note 'KLU stalls on the floating top plates with the trim').
      - CI CPU and wall time in the README.
-     - @R33@
+     - Not met. In the CI run the calibration bench took 7.2 min to 8.0 min a corner and 2.2 min to 2.6 min a sample (41 min, against 20), its planted fault three more nominal runs (29 min), and the offset bench 6.4 min to 9.5 min a sample against 2.6 min before (about 45 min more, against 12). The whole CI took 288.5 min of CPU (README, Run times). A looser time-step control was tried and dropped, because it moved a search by five codes (note 'A looser time-step control moved a search by five codes').
    * - R34
      - The search's noise was judged nowhere, while the noise budget carries about one trim step.
      - Medium
      - model_linearity runs a search on the model with the comparator's noise, the sample's offset and the corner's trim step, and prints the residual.
      - calibrated_offset_model, every corner, 10 samples.
-     - @R34@
+     - Built. calibrated_offset_model gives a worst residual of 0.478 mV, 0.521 mV and 0.481 mV at tt, ss_cold and ff_hot over 10 samples each in the CI run, met.
    * - R35
      - A search that ends at code 0 or 63 is silent.
      - Low

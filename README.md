@@ -37,32 +37,40 @@ The CDAC is drawn, and every converter testbench and every model block run simul
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Bench |
 |---|---|---|---|---|---|---|
-| DC error of eight inputs, -0.9 to +0.9 FS (dc_transfer_typical, dc_transfer) | at most 2 LSB | 1.000 LSB | 1.000 LSB | 1.002 LSB | transistors | convert_dc |
-| Offset sigma, 8 samples (offset_sigma, stretch) | none | 2.73 mV | | | transistors | offset |
-| Decision time at 1.2 mV (comparator_decision) | at most 3 ns | | 1.557 ns | 1.016 ns (not judged) | transistors | comparator |
+| DC error of eight inputs, -0.9 to +0.9 FS (dc_transfer_typical, dc_transfer) | at most 2 LSB | 0.801 LSB | 1.199 LSB | 1.000 LSB | transistors | convert_dc |
+| Offset sigma before calibration, 8 samples (offset_sigma, stretch) | none | 4.05 mV | | | transistors | offset |
+| Decision time at 1.2 mV (comparator_decision) | at most 3 ns | | 1.588 ns | 1.026 ns (not judged) | transistors | comparator |
 | VCM loop phase margin (vcm_phase_margin) | at least 55 deg | 66.2 deg | 68.3 deg | 65.9 deg | transistors | vcm_loop |
 | VCM error 25 ns after the largest step (vcm_settling) | at most 1.17 mV | 0.561 mV | 0.540 mV | 0.329 mV | transistors | vcm_step |
 | VCM start-up from the supply ramp (vcm_startup) | at most 2000 ns | 925 ns | 1222 ns | 726 ns | transistors | vcm_step |
-| Power at 2 MS/s (power) | at most 0.7 mW | 0.418 mW | | | transistors, routed logic | power |
-| SNDR at 125 C and 1.62 V, worst of 10 samples (sndr) | at least 56 dB | 60.91 dB | 60.96 dB | 60.71 dB | model | model_spectrum |
-| ENOB at 125 C (enob_hot, stretch) | at least 9.3 bits | 9.933 | 9.941 | 9.916 | model | model_spectrum |
-| SFDR (sfdr, stretch) | at least 68 dB | 82.85 dB | 83.11 dB | 83.43 dB | model | model_spectrum |
-| DNL, worst of 10 samples (dnl) | at most 0.9 LSB | 0.409 LSB | 0.409 LSB | 0.487 LSB | model | model_linearity |
+| Power at 2 MS/s (power, pending) | at most 0.7 mW | 0.428 mW, code check failed | | | transistors, routed logic | power |
+| SNDR at 125 C and 1.62 V, worst of 10 samples (sndr) | at least 56 dB | 60.84 dB | 60.91 dB | 60.71 dB | model | model_spectrum |
+| ENOB at 125 C (enob_hot, stretch) | at least 9.3 bits | 9.918 | 9.923 | 9.914 | model | model_spectrum |
+| SFDR (sfdr, stretch) | at least 68 dB | 82.95 dB | 84.06 dB | 84.38 dB | model | model_spectrum |
+| DNL, worst of 10 samples (dnl) | at most 0.9 LSB | 0.410 LSB | 0.537 LSB | 0.488 LSB | model | model_linearity |
 | Missing codes, 10 samples (missing_codes) | 0 | 0 | 0 | 0 | model | model_linearity |
 | DNL without a mismatch sample (dnl_nominal, project) | at most 0.9 LSB | 0.359 LSB | | | model | model_linearity |
-| Model against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and transistors | model_dc |
-| Gate-oxide voltage of every device of the analog blocks, stress_v (gate_stress, project) | at most 1.98 V | 1.874 V | 1.845 V | |
-| The same at ff_hot (gate_stress_ff_hot, project, out of reach) | at most 1.98 V | | | 2.071 V, not met |
-| VCM error at the compared sampling instants of model_dc (model_dc_bias, project) | at most 1.17 mV | 0.220 mV | 0.874 mV | 0.334 mV | transistors | convert_dc |
-| Decision lead over ready (ready_lead, project) | at least 0.36 ns | | 1.044 ns | 0.922 ns | transistors | comparator |
+| Model against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and transistors | model_dc |
+| Gate-oxide voltage of every device of the analog blocks, stress_v (gate_stress, project) | at most 1.98 V | 1.888 V | 1.846 V | |
+| The same at ff_hot (gate_stress_ff_hot, project, out of reach) | at most 1.98 V | | | 2.074 V, not met |
+| VCM error at the compared sampling instants of model_dc (model_dc_bias, project) | at most 1.17 mV | 0.271 mV | 0.844 mV | 0.398 mV | transistors | model_dc |
+| Decision lead over ready (ready_lead, project) | at least 0.36 ns | | 1.019 ns | 0.911 ns | transistors | comparator |
+| Residual offset after the search, worst of 8 samples (calibrated_offset, project) | at most 1.17 mV | 0.475 mV | | | transistors | calibration |
+| Residual with 8 mV in series, worse way (calibrated_offset_shifted, project) | at most 1.17 mV | 0.451 mV | 0.217 mV | 0.229 mV | transistors | calibration |
+| Held code at the other end of the junction range (calibrated_offset_drift, project) | at most 1.17 mV | 0.428 mV | 0.146 mV | 0.205 mV | transistors | calibration |
+| Trim range, smaller end (trim_range, project) | at least 12 mV | 15.86 mV | 16.01 mV | 15.57 mV | transistors | calibration |
+| Largest trim step (trim_step, project) | at most 0.6 mV | 0.512 mV | 0.529 mV | 0.503 mV | transistors | calibration |
+| Trim level 12 ns after it moves (trim_settling, project) | at most 0.6 mV | | 0.0024 mV | | transistors | offset_trim |
+| Zero-input code after a calibration under a full-scale tone, worst of 8 samples (calibrated_code, project) | at most 1 LSB | 1 LSB | | | transistors | offset |
+| Residual after a search on the model with noise, worst of 10 samples (calibrated_offset_model, project) | at most 1.17 mV | 0.478 mV | 0.521 mV | 0.481 mV | model | model_linearity |
 | Capacitor ratio error (cdac_ratio, project) | at most 0.1 LSB | 0.020 LSB | 0.017 LSB | 0.024 LSB | extracted layout | cdac_ac |
 | Logic testbench failures (logic_bench) | 0 | 0 | | | RTL in Icarus | logic |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL in Icarus | logic |
-| Setup slack, routed, slow corner, 5% derate (logic_setup_slack) | at least 0 ns | 0.143 ns | | | routed logic | logic_flow |
-| Hold slack, routed, fast corner, 5% derate (logic_hold_slack) | at least 0 ns | 0.209 ns | | | routed logic | logic_flow |
+| Setup slack, routed, slow corner, 5% derate (logic_setup_slack) | at least 0 ns | 0.008 ns | | | routed logic | logic_flow |
+| Hold slack, routed, fast corner, 5% derate (logic_hold_slack) | at least 0 ns | 0.207 ns | | | routed logic | logic_flow |
 | Routing violations (logic_route) | 0 | 0 | | | routed logic | logic_flow |
 
-gate_stress is met at tt (1.874 V) and ss_cold (1.845 V) now that it covers every MOSFET of the analog blocks. The same figure at ff_hot, where the supply is itself 1.98 V, reaches 2.071 V and stands in `signoff/pending` as gate_stress_ff_hot, out of reach with three recorded attempts (doc/attempts). The foreground offset calibration is built in the logic and its testbench, but the comparator's trim is not, so the calibration's rows wait for it and `offset_calibration` stays in the pending list (datasheet, Offset calibration). Every other row is met, and CI ends in SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn CDAC. The block figures are in the guides of the doc folder ('Bootstrapped input switch', 'Binary CDAC array', 'Double-tail comparator', 'Flipped-voltage-follower VCM buffer', 'SAR conversion logic', 'Real-number model'), and the crossings of the operating ranges in the guide 'Crossings of the operating ranges'.
+The foreground offset calibration is built: the search in the logic and the trim on the top plates (guide 'Offset trim'), and every calibration row is met (datasheet, Offset calibration). gate_stress is met at tt (1.888 V) and ss_cold (1.846 V). The same figure at ff_hot, where the supply is itself 1.98 V, reaches 2.074 V and stands in `signoff/pending` as gate_stress_ff_hot, out of reach with three recorded attempts (doc/attempts). The power row stands in `signoff/pending` too: the power bench's routed logic at transistor level took one decision of its second conversion as late, so the code check stopped the bench (note 'Power bench takes one decision as late with the reworked logic'). Every other row is met, and CI ends in SIGNOFF OPEN for the converter and SIGNOFF PASS for the drawn CDAC. The block figures are in the guides of the doc folder ('Bootstrapped input switch', 'Binary CDAC array', 'Double-tail comparator', 'Offset trim', 'Flipped-voltage-follower VCM buffer', 'SAR conversion logic', 'Real-number model'), and the crossings of the operating ranges in the guide 'Crossings of the operating ranges'.
 
 ## Layout
 
@@ -76,17 +84,19 @@ One ngspice process runs each bench at one corner on one thread. The times below
 
 | Run | Time |
 |---|---|
-| convert_dc, KLU and the gate-oxide measure over every device | 13.3 min to 16.2 min at each corner |
-| power, with the routed logic | 15.0 min at tt |
-| offset | 2.6 min per mismatch sample at tt |
-| model_dc, block runs and the transistor conversions from the operating point | 8.7 min per corner |
-| model_spectrum, one corner and sample | about 21 s |
-| model_linearity, one corner and sample | about 33 s |
-| comparator, vcm_step, vcm_loop | 14 s, 33 s and 5 s per corner |
-| logic_flow (OpenROAD-flow-scripts), also run once by make for the power bench | 2.1 min |
-| `signoff run signoff/sar_cdac.toml` | about 20 s |
+| convert_dc, KLU and the gate-oxide measure over every device | 18.0 min to 18.5 min at each corner |
+| power, with the routed logic | 15.2 min at tt |
+| offset, with the calibration and the second zero-input conversion | 6.4 min to 9.5 min per mismatch sample at tt |
+| calibration, nominal run (two searches, three residuals, the 64 codes) | 7.2 min to 8.0 min per corner |
+| calibration, mismatch sample (one search and its residual) | 2.2 min to 2.6 min per sample at tt |
+| model_dc, block runs and the transistor conversions from the operating point | 11.4 min to 12.5 min per corner |
+| model_spectrum, one corner and sample | about 30 s |
+| model_linearity, one corner and sample, with the search | about 45 s |
+| comparator, vcm_step, vcm_loop, offset_trim | 20 s, 30 s, 5 s per corner and 30 s at ss_cold |
+| logic_flow (OpenROAD-flow-scripts), also run once by make for the power bench | 1.9 min |
+| the planted faults | 19 min of wall time, most of it trim_reversed's three nominal calibration runs (9.2 min to 9.9 min each) |
 
-The last CI run (`/usr/bin/time` around `.ci/run` on a clean clone of the commit that moved the power bench to the routed logic, with ../shared beside it and an empty HOME) took 23.1 min of wall time and 143.9 min of CPU on 8 cores, with both configurations side by side, and ended in SIGNOFF OPEN for the converter and SIGNOFF PASS for the CDAC. That is within the 180 CPU minutes that keep CI inside 120 minutes on a 2-core machine. The run before it, without the routed logic in the build, took 17.9 min and 117.5 min and failed the power row (note 'Power bench code wrong from a hold race in the unrouted logic'). Before KLU and the calibration logic, CI took 27.6 min to 31.3 min and 171 min to 181 min of CPU.
+The last CI run (`/usr/bin/time` around `.ci/run` on a clean clone of commit a6ae666, with ../shared beside it and an empty HOME) took 56.3 min of wall time and 288.5 min of CPU on 8 cores, with both configurations side by side, and ended in SIGNOFF OPEN for the converter and SIGNOFF PASS for the CDAC. That is over the 180 CPU minutes that keep CI inside 120 minutes on a 2-core machine. The calibration bench takes about 41 min of it against the plan's 20 min, its planted fault (trim_reversed, three nominal runs) about 29 min more, and the offset bench about 45 min more than before against the plan's 12 min. The trim also made convert_dc and model_dc about 30 % slower. A looser time-step control that cut the calibration's search run by a third moved a search by five codes and was dropped (note 'A looser time-step control moved a search by five codes'). The CI run before the trim took 23.1 min and 143.9 min of CPU.
 
 ## Design review
 
@@ -116,9 +126,9 @@ make test
 
 | Folder | Contents |
 |---|---|
-| xschem | Leaf-cell schematics; `make_sar_cdac.py` writes `sar_cdac.sch` and `sar_cdac_control.sch` |
+| xschem | Leaf-cell schematics; `make_sar_cdac.py` writes `sar_cdac.sch` and `sar_cdac_control.sch`, and `make_sar_offset_trim.py` writes `sar_offset_trim.sch` |
 | layout | Magic script of the drawn CDAC and its KLayout plot script |
-| spice | Top level and the d_cosim wrapper of the logic |
+| spice | Top level, its hold-phase cells (shared with the calibration bench) and the d_cosim wrapper of the logic |
 | rtl | Conversion logic, the real-number model, the d_cosim build script and the gate-netlist converter |
 | benches | ngspice testbenches, the writer of the gate-oxide stress measures, and the model benches (`model_bench.py`, its block decks in `benches/model` and the record testbench) |
 | flow | OpenROAD-flow-scripts configuration, constraints and run script of the logic, whose routed netlist the power bench simulates |

@@ -80,9 +80,19 @@ trim[5:0] are read back on the macro's pins. A search that ends at code 0 or 63 
 
 | Calibration figure (row) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-@TABLE@
+| Residual offset after the search, worst of 8 mismatch samples (calibrated_offset, project) | at most 1.17 mV | 0.475 mV | | |
+| Residual after searches with 8 mV in series, worse of the two (calibrated_offset_shifted, project) | at most 1.17 mV | 0.451 mV | 0.217 mV | 0.229 mV |
+| Residual of the +8 mV code held at the other end of the junction range (calibrated_offset_drift, project) | at most 1.17 mV | 0.428 mV at 125 C | 0.146 mV at 125 C | 0.205 mV at -40 C |
+| Trim range, smaller end (trim_range, project) | at least 12 mV | 15.86 mV | 16.01 mV | 15.57 mV |
+| Largest trim step (trim_step, project) | at most 0.6 mV | 0.512 mV | 0.529 mV | 0.503 mV |
+| Smallest trim step (not judged) | | 0.511 mV | 0.450 mV | 0.502 mV |
+| Trim level 12 ns after it moves, from its final value (trim_settling, project) | at most 0.6 mV | | 0.0024 mV | |
+| Zero-input code after a calibration with a full-scale 1 MHz tone on the input, distance from 512, worst of 8 samples (calibrated_code, project) | at most 1 LSB | 1 LSB (511 in every sample) | | |
+| Residual after a search on the model with the comparator's noise, worst of 10 samples (calibrated_offset_model, project) | at most 1.17 mV | 0.478 mV | 0.521 mV | 0.481 mV |
 
-@NOTE@
+The transistor figures come from the calibration bench (benches/calibration.sp) of the CI run of 2026-12-25, on the schematic of the trim and the comparator with both arrays extracted. The bench holds the comparator with its real next stage, both arrays with their bottoms on VCM, the trim, the top level's phase cells and the logic through d_cosim, with VCM from a source. The logic's power-up count runs on a fast clock, so each search starts on an idle converter. An input in series with the converter's input is a step of each array's VCM level that comes with the trim's move, so it reaches the comparator through the arrays' own attenuation (0.926 at tt and 0.952 at ss_cold). Each residual is the input at which the decision turns over with the code found, by bisection to 12 µV, and every figure here is referred to the converter's input. The trim's range and step come from one transient that steps all 64 codes and reads topn − topp at the end of each hold. The drift row holds the code of the +8 mV search while the run moves to the other end of the junction range, and the comparator's decision time 5 mV past the threshold moved with it (1.076 ns at 27 C to 1.202 ns at 125 C at tt, 1.474 ns to 1.642 ns at ss_cold, 0.991 ns at 125 C to 0.748 ns at -40 C at ff_hot), which shows that the change of temperature took effect. The calibrated_code row comes from the offset bench, and trim_settling from the trim's block bench (guide 'Offset trim'). The model row runs a search on the model after its linearity records, with the sample's offset, the corner's trim step and the comparator's noise, and refers what the code leaves of the offset to the input.
+
+The offset bench converts the zero input once, raises calibrate while a full-scale 1 MHz tone is on the input, removes the tone at a zero crossing after the search and converts the zero input again. The untrimmed codes of its 8 samples run from 508 to 513, and every calibrated code is 511, so after the calibration the zero input lies within one LSB below the 511/512 transition in every sample.
 
 ## Performance
 
@@ -90,34 +100,37 @@ Every figure below comes from the last CI run of 2026-12-25 (`.ci/run` on a clea
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Bench |
 |---|---|---|---|---|---|---|
-| DC error of eight inputs, -0.9 to +0.9 FS (dc_transfer_typical, dc_transfer) | at most 2 LSB | 1.000 LSB | 1.000 LSB | 1.002 LSB | transistors | convert_dc |
-| Offset sigma, 8 samples (offset_sigma, stretch) | none | 2.73 mV | | | transistors | offset |
-| Decision time at 1.2 mV (comparator_decision) | at most 3 ns | | 1.557 ns | 1.016 ns (not judged) | transistors | comparator |
+| DC error of eight inputs, -0.9 to +0.9 FS (dc_transfer_typical, dc_transfer) | at most 2 LSB | 0.801 LSB | 1.199 LSB | 1.000 LSB | transistors | convert_dc |
+| Offset sigma before calibration, 8 samples (offset_sigma, stretch) | none | 4.05 mV | | | transistors | offset |
+| Decision time at 1.2 mV (comparator_decision) | at most 3 ns | | 1.588 ns | 1.026 ns (not judged) | transistors | comparator |
 | VCM loop phase margin (vcm_phase_margin) | at least 55 deg | 66.2 deg | 68.3 deg | 65.9 deg | transistors | vcm_loop |
 | VCM error 25 ns after the largest step (vcm_settling) | at most 1.17 mV | 0.561 mV | 0.540 mV | 0.329 mV | transistors | vcm_step |
 | VCM start-up from the supply ramp (vcm_startup) | at most 2000 ns | 925 ns | 1222 ns | 726 ns | transistors | vcm_step |
-| Power at 2 MS/s (power) | at most 0.7 mW | 0.418 mW | | | transistors, routed logic | power |
-| SNDR at 125 C and 1.62 V, worst of 10 samples (sndr) | at least 56 dB | 60.91 dB | 60.96 dB | 60.71 dB | model | model_spectrum |
-| ENOB at 125 C (enob_hot, stretch) | at least 9.3 bits | 9.933 | 9.941 | 9.916 | model | model_spectrum |
-| SFDR (sfdr, stretch) | at least 68 dB | 82.85 dB | 83.11 dB | 83.43 dB | model | model_spectrum |
-| DNL, worst of 10 samples (dnl) | at most 0.9 LSB | 0.409 LSB | 0.409 LSB | 0.487 LSB | model | model_linearity |
+| Power at 2 MS/s (power) | at most 0.7 mW | 0.428 mW, not signed off: the run's code check failed | | | transistors, routed logic | power |
+| SNDR at 125 C and 1.62 V, worst of 10 samples (sndr) | at least 56 dB | 60.84 dB | 60.91 dB | 60.71 dB | model | model_spectrum |
+| ENOB at 125 C (enob_hot, stretch) | at least 9.3 bits | 9.918 | 9.923 | 9.914 | model | model_spectrum |
+| SFDR (sfdr, stretch) | at least 68 dB | 82.95 dB | 84.06 dB | 84.38 dB | model | model_spectrum |
+| DNL, worst of 10 samples (dnl) | at most 0.9 LSB | 0.410 LSB | 0.537 LSB | 0.488 LSB | model | model_linearity |
 | Missing codes, 10 samples (missing_codes) | 0 | 0 | 0 | 0 | model | model_linearity |
 | DNL without a mismatch sample (dnl_nominal, project) | at most 0.9 LSB | 0.359 LSB | | | model | model_linearity |
-| Model against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and transistors | model_dc |
-| Gate-oxide voltage of every device of the analog blocks, stress_v (gate_stress, project) | at most 1.98 V | 1.874 V | 1.845 V | |
-| The same at ff_hot (gate_stress_ff_hot, project, out of reach) | at most 1.98 V | | | 2.071 V, not met |
-| VCM error at the compared sampling instants of model_dc (model_dc_bias, project) | at most 1.17 mV | 0.220 mV | 0.874 mV | 0.334 mV | transistors | convert_dc |
-| Decision lead over ready (ready_lead, project) | at least 0.36 ns | | 1.044 ns | 0.922 ns | transistors | comparator |
+| Model against transistor codes (model_agreement) | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and transistors | model_dc |
+| Gate-oxide voltage of every device of the analog blocks, stress_v (gate_stress, project) | at most 1.98 V | 1.888 V | 1.846 V | |
+| The same at ff_hot (gate_stress_ff_hot, project, out of reach) | at most 1.98 V | | | 2.074 V, not met |
+| VCM error at the compared sampling instants of model_dc (model_dc_bias, project) | at most 1.17 mV | 0.271 mV | 0.844 mV | 0.398 mV | transistors | model_dc |
+| Decision lead over ready (ready_lead, project) | at least 0.36 ns | | 1.019 ns | 0.911 ns | transistors | comparator |
 | Capacitor ratio error (cdac_ratio, project) | at most 0.1 LSB | 0.020 LSB | 0.017 LSB | 0.024 LSB | extracted layout | cdac_ac |
+| Calibration rows | | section Offset calibration | | | transistors and model | calibration, offset, offset_trim, model_linearity |
 | Logic testbench failures (logic_bench) | 0 | 0 | | | RTL in Icarus | logic |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | RTL in Icarus | logic |
-| Setup slack, routed, slow corner, 5% derate (logic_setup_slack) | at least 0 ns | 0.143 ns | | | routed logic | logic_flow |
-| Hold slack, routed, fast corner, 5% derate (logic_hold_slack) | at least 0 ns | 0.209 ns | | | routed logic | logic_flow |
+| Setup slack, routed, slow corner, 5% derate (logic_setup_slack) | at least 0 ns | 0.008 ns | | | routed logic | logic_flow |
+| Hold slack, routed, fast corner, 5% derate (logic_hold_slack) | at least 0 ns | 0.207 ns | | | routed logic | logic_flow |
 | Routing violations (logic_route) | 0 | 0 | | | routed logic | logic_flow |
 
-The SNDR, ENOB and DNL columns name the process corner. SNDR is taken at 125 C and 1.62 V on each of them, and ENOB at 125 C with the corner's supply. ENOB is referred to full scale, (SNDR − 1.76 dB + 0.5 dB)/6.02 for the -0.5 dBFS tone. The comparator noise in these records is an estimate from .noise (guide 'Real-number model'), 0.13 mV to 0.24 mV rms at the comparator input over the corners. The best SNDR of the thirty samples is 61.11 dB, and no record reaches code 0 or 1023 (lowest 22, highest 999).
+The SNDR, ENOB and DNL columns name the process corner. SNDR is taken at 125 C and 1.62 V on each of them, and ENOB at 125 C with the corner's supply. ENOB is referred to full scale, (SNDR − 1.76 dB + 0.5 dB)/6.02 for the -0.5 dBFS tone. The comparator noise in these records is an estimate from .noise (guide 'Real-number model'), 0.13 mV to 0.24 mV rms at the comparator input over the corners. The best SNDR of the thirty samples is 61.09 dB.
 
-The logic rows run once, because logic simulation has no process corner and the flow times its own corners (ss, 1.60 V, -40 C for setup and ff, 1.95 V, -40 C for hold). The planted faults of the sign-off are caught: capacitor 7 built from 127 units gives a DNL of 1.178 LSB and 2 missing codes on the model at tt, the VCM buffer without its compensation 32.8 deg of phase margin, the two arrays' controls swapped for one bit 613 failed checks, and one unit of the drawn array wired to its neighbour fails LVS.
+The logic rows run once, because logic simulation has no process corner and the flow times its own corners (ss, 1.60 V, -40 C for setup and ff, 1.95 V, -40 C for hold). The planted faults of the sign-off are caught in the CI run: capacitor 7 built from 127 units (dnl_nominal), the VCM buffer without its compensation (vcm_phase_margin), the two arrays' controls swapped for one bit (logic_bench), the trim driven the wrong way round (calibrated_offset_shifted), and one unit of the drawn array wired to its neighbour (LVS).
+
+The block figures below come from the CI run before the trim was built (commit 13afad6) and were not read again from the last run.
 
 | Block figure at the corner (no mismatch) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -155,4 +168,8 @@ The first three plots are made by `make plots` (doc/make_plots.py) from the run 
 
 ## Open items
 
-The comparator's offset trim is not built, so the calibration sequence runs in the logic but moves nothing in the comparator, and the calibration's rows wait for the trim (section Offset calibration). The project row gate_stress_ff_hot reaches 2.071 V at ff_hot against 1.98 V. The supply at that corner is itself 1.98 V, and the comparator's clock-edge overshoot (2.071 V), the CDAC drivers (2.047 V) and the bootstrap cell (2.039 V) all go a few tens of millivolts past it. The row carries three recorded attempts and stands in `signoff/pending` as out of reach, printed with its best figure. Until the trim is built, `signoff run signoff/sar_adc.toml` ends in SIGNOFF OPEN, which is not a sign-off.
+The power row is not signed off. In the power bench, which simulates the routed logic at transistor level, one decision of the second conversion (D4, +21 mV at the comparator) was taken as late and as 0, although ready came 1.3 ns after the decision, so the code read 655 for 665.6 and the bench's code check stopped it (note 'Power bench takes one decision as late with the reworked logic'). The run measured 0.428 mW. The RTL through d_cosim converts every input of convert_dc within 1.2 LSB at every corner in the same CI run. The cause in the routed netlist is not found, and the row stands in `signoff/pending`. The flow's setup slack on the decision path is 0.008 ns, against 0.143 ns before the search was reworked.
+
+The project row gate_stress_ff_hot reaches 2.074 V at ff_hot against 1.98 V. The supply at that corner is itself 1.98 V, and the offset trim (2.074 V), the comparator's clock-edge overshoot (2.067 V), the CDAC drivers (2.045 V) and the bootstrap cell (2.036 V) all go a few tens of millivolts past it. The row carries three recorded attempts and stands in `signoff/pending` as out of reach, printed with its best figure.
+
+The calibration bench took 41 min of the CI's CPU and the offset bench about 45 min more than before, against the plan's 20 min and 12 min, and the whole CI took 288.5 CPU minutes against 180 (README, Run times). `signoff run signoff/sar_adc.toml` ends in SIGNOFF OPEN, which is not a sign-off.

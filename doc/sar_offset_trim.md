@@ -61,31 +61,27 @@ The deck integrates with gear (note 'Trapezoidal ringing on the trim's driven pl
 
 ## Results
 
-These figures come from `signoff sim build/trim_scratch.toml offset_trim --corner CORNER` on the cell's schematic with the extracted sar_cdac, with the sizes above. The configuration is a scratch copy of `signoff/sar_adc.toml` that adds sar_offset_trim to the library cells and the bench offset_trim. It is not part of the project.
+The bench runs in CI at ss_cold for the trim_settling row. On the cell as committed (17 kit cells), the CI run of 2026-12-25 gave trim_step_mv 0.485, trim_min_step_mv 0.484, trim_range_mv 15.01, settle_mv 0.0024, trim_sum_error_mv 0.0010 and trim_zero_mv 0.0002, in 30 s. driver_overlap_v is 0.567 V because the last period swaps the code while park is low, which the shared gates no longer guard (section Devices). These figures are at the comparator's input. The calibration bench reads all 64 codes inside the converter's setting and refers them to the converter's input (datasheet, Offset calibration): 0.512 mV, 0.529 mV and 0.503 mV largest step and 15.86 mV, 16.01 mV and 15.57 mV range at tt, ss_cold and ff_hot.
+
+The first cut with its own gates for each group gave these figures at the three corners (`signoff sim` on a scratch configuration, schematic):
 
 | Figure | ss_cold | tt | ff_hot |
 |---|---|---|---|
 | trim_step_mv | 0.485 | 0.474 | 0.461 |
-| trim_min_step_mv | 0.484 | 0.473 | 0.459 |
 | trim_range_mv | 15.01 | 14.69 | 14.29 |
 | settle_mv | 0.0012 | 0.00004 | 0.00003 |
-| trim_sum_error_mv | 0.0011 | 0.0008 | 0.0023 |
-| trim_zero_mv | 0.0002 | 0.0026 | 0.0055 |
-| driver_overlap_v | 0.002 | 0.002 | 0.006 |
-| CPU time of the run | 61 s | 56 s | 47 s |
 
-No mismatch sample was run. With the unit's draw in the sign-off models (0.24 % per unit) the step error of the 32-unit group against the other 32 units is far below the 0.1 mV between the largest step and its limit.
+No mismatch sample of this bench was run. The calibration bench's 8 samples at tt include the trim's own mismatch.
 
 You can run the bench at one corner with:
 
 ```
 make netlists
-signoff sim build/trim_scratch.toml offset_trim --corner ss_cold
+signoff sim signoff/sar_adc.toml offset_trim --corner ss_cold
 ```
 
 ## Not done
 
-- The cell is not instantiated in `spice/sar_adc.spice`, and the calibration bench has not run with it.
-- The configuration has no rows for the trim yet (trim_range and trim_step are planned at every corner).
-- The cell is not drawn.
-- The replica's 64 units sit on vcm, so during a hold about 2.5 % of any movement of vcm reaches topn and none reaches topp. The bench's vcm is a quiet source, so this was not measured.
+- The cell is not drawn, so it carries estimated wire loads.
+- The replica's 64 units sit on vcm, so during a hold about 2.5 % of any movement of vcm reaches topn and none reaches topp. This was not measured in the converter.
+- The VCM buffer's benches (vcm_step, vcm_loop) load it with both arrays and not with the trim, whose groups draw up to 64 units' charge from vcm at each track start.
