@@ -8,9 +8,11 @@ A copy of the bench's tt deck with the logic's ports and both top plates saved (
 
 In the routed netlist the decision reaches the bit registers' D inputs through two buffers and a mux2, and ready clocks them through a clkbuf_16 and a leaf buffer, so a 1.3 ns lead should meet the registers' setup with room to spare.
 
+A second copy with the nets of bit 4 saved shows that the register itself missed the edge. At its D input (the enable mux's output) the decision rose at 1439.67 ns, its clock (the leaf of the ready tree, clknet_1_1__leaf_ready) rose at 1441.00 ns, and its RESET_B stayed at 1.8 V, yet its Q stayed at 0 V. The clock's leaf took about 0.9 ns from 0.37 V to 1.77 V, and the deck's largest time step is 1 ns, so the solver took only a few points across that edge.
+
 ## Cause
 
-Not found. The flow reports 0.008 ns of setup slack at the slow corner on this path, against 0.143 ns before the rework.
+Not found. A slow leaf of the ready tree and a step too coarse for the register's internal nodes are the two candidates, and neither was tried. The flow reports 0.008 ns of setup slack at the slow corner on this path, against 0.143 ns before the rework.
 
 ## Fix
 
