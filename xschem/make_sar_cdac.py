@@ -41,11 +41,11 @@ def pins(symbol):
 
 
 class Sheet:
-    def __init__(self, title):
+    def __init__(self, title, writer="make_sar_cdac.py"):
         self.lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
         self.labels = 0
         self.text(-400, -2200, title)
-        self.text(-400, -2160, "Written by xschem/make_sar_cdac.py, do not edit by hand")
+        self.text(-400, -2160, f"Written by xschem/{writer}, do not edit by hand")
 
     def text(self, x, y, words):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}")
@@ -61,6 +61,12 @@ class Sheet:
     def port(self, kind, x, y, net):
         self.labels += 1
         self.lines.append(f"C {{devices/{kind}.sym}} {x} {y} 0 0 {{name=p{self.labels} lab={net}}}")
+
+    def wire_loads(self, wires, note):
+        """One capacitor to vss for each net, in a row under the sheet."""
+        for column, (net, value) in enumerate(wires.items()):
+            self.place("devices/capa.sym", 200 * column, 1200, f"name=CW{column} m=1 value={value}", {"p": net, "m": "vss"})
+        self.text(0, 1120, note)
 
 
 def fet(model, width, length=0.15):
@@ -152,9 +158,7 @@ def write_control():
     # add estimated wire loads
     wires = {net: "3f" for net in gate_nets()}
     wires.update({"hold": "10f", "hold_b": "5f", "sample_top": "5f", "sample_top_b": "5f"})
-    for column, (net, value) in enumerate(wires.items()):
-        sheet.place("devices/capa.sym", 200 * column, 1200, f"name=CW{column} m=1 value={value}", {"p": net, "m": "vss"})
-    sheet.text(0, 1120, "Wire estimates to the drawn array")
+    sheet.wire_loads(wires, "Wire estimates to the drawn array")
 
     return "\n".join(sheet.lines) + "\n"
 

@@ -33,14 +33,8 @@ WHY_VCM = "as the arrays' own, nfet alone conducts at ss_cold and no narrower th
 WHY_RESET = "about 3 ns on the 0.9 pF bridge at ss_cold by estimate, and the bridge sits within 0.3 mV of VCM when park falls there. Its twin on the replica cancels its charge"
 
 
-class TrimSheet(Sheet):
-    def __init__(self, title):
-        super().__init__(title)
-        self.lines = [line.replace("make_sar_cdac.py", "make_sar_offset_trim.py") for line in self.lines]
-
-
 def write_trim():
-    sheet = TrimSheet("Offset trim on the top plates")
+    sheet = Sheet("Offset trim on the top plates", "make_sar_offset_trim.py")
 
     # place ports
     ports = ["topp", "topn", *[f"trim{k}" for k in BITS], "reset", "park", "vref", "vcm", "vdd", "vss"]
@@ -123,9 +117,7 @@ def write_trim():
         if k != "f":
             wires[f"ref_gate{k}"] = "3f"
             wires[f"gnd_gate{k}"] = "3f"
-    for column, (net, value) in enumerate(wires.items()):
-        sheet.place("devices/capa.sym", 200 * column, 1200, f"name=CW{column} m=1 value={value}", {"p": net, "m": "vss"})
-    sheet.text(0, 1120, "Wire estimates until the cell is drawn")
+    sheet.wire_loads(wires, "Wire estimates until the cell is drawn")
 
     return "\n".join(sheet.lines) + "\n"
 
