@@ -230,8 +230,9 @@ reset
 
 * find each residual by bisection
 * Each residual is the input, in series with the shift of its search, at which
-* the decision turns over, first within 3 mV and then within 40 mV. The held code of the first search is then judged at
-* the other end of the junction range.
+* the decision turns over, first within 3 mV and then within 40 mV. The held
+* code of the first search is then judged at the other end of the junction
+* range.
 set cases = ( 1 )
 set shifts = ( 0 )
 set labels = ( calibrated )
