@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Twelve findings (R1 to R12) came from that review, two more cases (S1, S2) from a second reading of the plan, R13 to R24 from a review of the first whole converter, R25 to R30 from a review of the landed model and logic, and R31 to R35 from a review of the calibration landing. Each row gives the failing case, its severity, the fix, the test or run that covers it, and its result so far.
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Twelve findings (R1 to R12) came from that review, two more cases (S1, S2) from a second reading of the plan, R13 to R24 from a review of the first whole converter, R25 to R30 from a review of the landed model and logic, and R31 to R36 from a review of the calibration landing. Each row gives the failing case, its severity, the fix, the test or run that covers it, and its result so far.
 
 Results come from the last CI run of 2026-12-25 on a clean clone (README, Run times), in which every converter bench and every model block run simulates the extracted CDAC and the schematics of the other blocks, unless the row names another run.
 
@@ -260,7 +260,7 @@ These findings came from reading the landed converter's netlists, notes, benches
 Findings of the review of the calibration landing
 -------------------------------------------------
 
-These findings came from reading the calibration logic, its bench, the model's trim term, the top level and the comparator's notes of the landed project with the plan, before the trim was built, and from a clean-clone CI run of that commit.
+These findings came from reading the calibration logic, its bench, the model's trim term, the top level and the comparator's notes of the landed project with the plan, before the trim was built, and from a clean-clone CI run of that commit. R36 came from reading the datasheet of the built trim.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +302,12 @@ These findings came from reading the calibration logic, its bench, the model's t
      - trim[5:0] are read back on the macro's pins, and the datasheet says that an end code means the offset may lie beyond the range.
      - logic_bench's cases of offsets beyond the range check the end codes on the trim outputs.
      - Built. The logic bench's searches with +14 mV and -14 mV end at 63 and 0 on the trim outputs (``python3 tests/logic/run_logic.py``, 0 failures).
+   * - R36
+     - The datasheet said a trim code holds across the junction range, but the comparator's mismatch offset moves with temperature.
+     - Medium
+     - The datasheet says to calibrate again after the temperature moves.
+     - None; documents only.
+     - Changed in the datasheet and README.
 
 Observations outside the rows
 -----------------------------

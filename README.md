@@ -39,7 +39,7 @@ The CDAC is drawn, and every converter testbench and every model block run simul
 |---|---|---|---|---|---|---|
 | DC error of eight inputs, -0.9 to +0.9 FS (dc_transfer_typical, dc_transfer) | at most 2 LSB | 0.801 LSB | 1.199 LSB | 1.000 LSB | transistors | convert_dc |
 | Offset sigma before calibration, 8 samples (offset_sigma, stretch) | none | 4.05 mV | | | transistors | offset |
-| Decision time at 1.2 mV (comparator_decision) | at most 3 ns | | 1.588 ns | 1.026 ns (not judged) | transistors | comparator |
+| Decision time at 1.2 mV (comparator_decision) | at most 3 ns | | 1.588 ns for a decision that follows another (D9, the first decision after the idle states, is slower and is not in this figure) | 1.026 ns (not judged) | transistors | comparator |
 | VCM loop phase margin (vcm_phase_margin) | at least 55 deg | 66.2 deg | 68.3 deg | 65.9 deg | transistors | vcm_loop |
 | VCM error 25 ns after the largest step (vcm_settling) | at most 1.17 mV | 0.561 mV | 0.540 mV | 0.329 mV | transistors | vcm_step |
 | VCM start-up from the supply ramp (vcm_startup) | at most 2000 ns | 925 ns | 1222 ns | 726 ns | transistors | vcm_step |
@@ -57,7 +57,7 @@ The CDAC is drawn, and every converter testbench and every model block run simul
 | Decision lead over ready (ready_lead, project) | at least 0.36 ns | | 1.019 ns | 0.911 ns | transistors | comparator |
 | Residual offset after the search, worst of 8 samples (calibrated_offset, project) | at most 1.17 mV | 0.475 mV | | | transistors | calibration |
 | Residual with 8 mV in series, worse way (calibrated_offset_shifted, project) | at most 1.17 mV | 0.451 mV | 0.217 mV | 0.229 mV | transistors | calibration |
-| Held code at the other end of the junction range (calibrated_offset_drift, project) | at most 1.17 mV | 0.428 mV | 0.146 mV | 0.205 mV | transistors | calibration |
+| Residual of the +8 mV code held at the other end of the junction range, with an offset that does not move with temperature (calibrated_offset_drift, project) | at most 1.17 mV | 0.428 mV | 0.146 mV | 0.205 mV | transistors | calibration |
 | Trim range, smaller end (trim_range, project) | at least 12 mV | 15.86 mV | 16.01 mV | 15.57 mV | transistors | calibration |
 | Largest trim step (trim_step, project) | at most 0.6 mV | 0.512 mV | 0.529 mV | 0.503 mV | transistors | calibration |
 | Trim level 12 ns after it moves (trim_settling, project) | at most 0.6 mV | | 0.0024 mV | | transistors | offset_trim |

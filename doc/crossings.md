@@ -28,6 +28,8 @@ Run of 2026-12-25 with `make -j4 crossings` on the final cells of that day: the 
 | bootstrap latch_stress_v (V) | at most 1.98 | 1.678 | 1.680 | 1.689 | 1.741 | 2.039 |
 | bootstrap array_tau_ns | none (1.5 in the plan) | 2.048 | 1.712 | 1.542 | 1.590 | 1.600 |
 
+The comparator's decision_ns is for a decision that follows another, as in its testbench; D9, the first decision after the idle states, is slower and is not in this figure.
+
 Every row holds at every crossing except the bootstrap's gate-oxide figures at ff_hot_passives_high. That crossing has the 1.98 V supply of ff_hot, and the cause is the same as at ff_hot: edges inside the cell and at its kit drivers overshoot the rail by a few tens of millivolts (note 'Bootstrap oxide stress over 1.98 V at ff_hot'). It stays open under the gate_stress_ff_hot row in the pending list.
 
 The bootstrap testbench's tracking constant (the bot8 switch's resistance times capacitor 8) is 2.05 ns at ss_hot_low, above the plan's 1.5 ns. No row holds it. The model's sampler run at the same conditions (ss, 1.62 V, 125 C) fits the lag between the input and the bottom plates of a tracked tone directly and finds 0.24 ns, with HD2 near -100 dB and HD3 near -117 dB, so the tracking is not what limits the SNDR (guide 'Real-number model').

@@ -65,7 +65,7 @@ Each conversion takes 16 clock cycles. The arrays track in states 0 to 3 and sam
 
 ## Offset calibration
 
-The converter trims its zero-input offset in the foreground. The trim (sar_offset_trim) is a bridge of the arrays' own MIM unit on top_p. While the arrays track, its six binary groups sit on VCM, and after the top plates open each group moves to ground for a bit of 1 or to VREF for a bit of 0, so top_p falls by one step for each code above 32. A replica on top_n gives both plates the same load. The step and the range are MIM ratios times VREF, so they hold over process and temperature, and a code found at one temperature still serves at the other end of the junction range.
+The converter trims its zero-input offset in the foreground. The trim (sar_offset_trim) is a bridge of the arrays' own MIM unit on top_p. While the arrays track, its six binary groups sit on VCM, and after the top plates open each group moves to ground for a bit of 1 or to VREF for a bit of 0, so top_p falls by one step for each code above 32. A replica on top_n gives both plates the same load. The step and the range are MIM ratios times VREF, so they hold over process and temperature. The comparator's own offset moves with temperature, so on a die with mismatch a code found at one end of the junction range and held at the other fails to stay within half an LSB. Calibrate again once the junction temperature has moved.
 
 Each comparison of the search is the first decision of a zero-input conversion made inside the converter. hold stays high, so the input switches stay open and every bottom plate sits on VCM. The top plates track for one clock cycle, float for half a cycle while the trim moves, and then the comparator decides. The logic searches the six bits from the most significant down, each from the majority of three comparisons, two clock cycles a comparison. A tone on the input during the search does not reach the comparator.
 
@@ -82,7 +82,7 @@ trim[5:0] are read back on the macro's pins. A search that ends at code 0 or 63 
 |---|---|---|---|---|
 | Residual offset after the search, worst of 8 mismatch samples (calibrated_offset, project) | at most 1.17 mV | 0.475 mV | | |
 | Residual after searches with 8 mV in series, worse of the two (calibrated_offset_shifted, project) | at most 1.17 mV | 0.451 mV | 0.217 mV | 0.229 mV |
-| Residual of the +8 mV code held at the other end of the junction range (calibrated_offset_drift, project) | at most 1.17 mV | 0.428 mV at 125 C | 0.146 mV at 125 C | 0.205 mV at -40 C |
+| Residual of the +8 mV code held at the other end of the junction range, with an offset that does not move with temperature (calibrated_offset_drift, project) | at most 1.17 mV | 0.428 mV at 125 C | 0.146 mV at 125 C | 0.205 mV at -40 C |
 | Trim range, smaller end (trim_range, project) | at least 12 mV | 15.86 mV | 16.01 mV | 15.57 mV |
 | Largest trim step (trim_step, project) | at most 0.6 mV | 0.512 mV | 0.529 mV | 0.503 mV |
 | Smallest trim step (not judged) | | 0.511 mV | 0.450 mV | 0.502 mV |
@@ -102,7 +102,7 @@ Every figure below comes from the last CI run of 2026-12-25 (`.ci/run` on a clea
 |---|---|---|---|---|---|---|
 | DC error of eight inputs, -0.9 to +0.9 FS (dc_transfer_typical, dc_transfer) | at most 2 LSB | 0.801 LSB | 1.199 LSB | 1.000 LSB | transistors | convert_dc |
 | Offset sigma before calibration, 8 samples (offset_sigma, stretch) | none | 4.05 mV | | | transistors | offset |
-| Decision time at 1.2 mV (comparator_decision) | at most 3 ns | | 1.588 ns | 1.026 ns (not judged) | transistors | comparator |
+| Decision time at 1.2 mV (comparator_decision) | at most 3 ns | | 1.588 ns for a decision that follows another (D9, the first decision after the idle states, is slower and is not in this figure) | 1.026 ns (not judged) | transistors | comparator |
 | VCM loop phase margin (vcm_phase_margin) | at least 55 deg | 66.2 deg | 68.3 deg | 65.9 deg | transistors | vcm_loop |
 | VCM error 25 ns after the largest step (vcm_settling) | at most 1.17 mV | 0.561 mV | 0.540 mV | 0.329 mV | transistors | vcm_step |
 | VCM start-up from the supply ramp (vcm_startup) | at most 2000 ns | 925 ns | 1222 ns | 726 ns | transistors | vcm_step |

@@ -71,6 +71,6 @@ With the third delay cell in the ready path, the last CI run of 2026-12-25 gave 
 
 With the latch-node loads MXP and MXN (note 'Latch nodes over the rail from the precharge pfets'), the CI run of 2026-12-25 gave a decision of 1.557 ns at ss_cold and 1.016 ns at ff_hot, ready_lead_ns of 1.044 ns and 0.922 ns, an offset sigma of 2.73 mV over 8 samples at tt, and a largest gate-oxide voltage over the cell of 1.874 V at tt, 1.698 V at ss_cold and 2.071 V at ff_hot in convert_dc. The cell keeps no trim of its own, because every trim on its first stage followed absolute temperature (notes 'Comparator trim step spreads over the corners' and 'Comparator trim from paired gate capacitors and from an auxiliary pair'). The offset is trimmed on the top plates instead (guide 'Offset trim').
 
-The testbench now loads the top plates with the offset trim at code 32 and holds 16 ns before each clock edge (note 'Comparator bench decided before the trim had settled'). The CI run of 2026-12-25 gave a decision of 1.588 ns at ss_cold and 1.026 ns at ff_hot, ready_lead_ns of 1.019 ns and 0.911 ns, an untrimmed offset sigma of 4.05 mV over 8 samples at tt in the offset bench, and a largest gate-oxide voltage over the cell of 1.878 V at tt, 1.705 V at ss_cold and 2.067 V at ff_hot in convert_dc.
+The testbench now loads the top plates with the offset trim at code 32 and holds 16 ns before each clock edge (note 'Comparator bench decided before the trim had settled'). The CI run of 2026-12-25 gave a decision time at ss_cold of 1.588 ns for a decision that follows another (D9, the first decision after the idle states, is slower and is not in this figure), 1.026 ns at ff_hot, ready_lead_ns of 1.019 ns and 0.911 ns, an untrimmed offset sigma of 4.05 mV over 8 samples at tt in the offset bench, and a largest gate-oxide voltage over the cell of 1.878 V at tt, 1.705 V at ss_cold and 2.067 V at ff_hot in convert_dc.
 
 `make build/crossings/comparator.log` runs the same testbench at the five crossing corners. With the 2.5 um kick-cancel capacitors the slowest decision is 1.481 ns (ss_hot_low) and the shortest lead 0.631 ns (ff_hot_passives_high), with the extracted CDAC (guide 'Crossings of the operating ranges').
